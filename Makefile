@@ -1,0 +1,27 @@
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+LIBRARY = $(wildcard lib/*.tcl)
+
+.PHONY: all layouts test signoff clean
+
+all: layouts signoff
+
+# LAYOUTS
+layouts: build/primitives.stamp
+
+build/primitives.stamp: $(LIBRARY) cells/primitives.tcl cells/primitive_sizes.tcl
+	mkdir -p build
+	$(MAGIC) cells/primitives.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
+	grep -c '^built ' build/primitives.log
+	touch $@
+
+# SIGNOFF
+signoff: layouts
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build
+
+# TESTS
+test: layouts
+	tests/run

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The design review of the stage plan found fourteen faults in the plan of the stage. Five concern ordinary operation, five concern limits and mode changes, and four concern the budgets. Two of them are critical: the ff drain-to-well current of the PMOS cascodes and the CI time. The plan was changed for each one, as stated in the architecture of the stage. The figures in the table are the review's own, from reading, hand calculation and short ngspice runs on single devices and on the bare sampling network. None of them comes from a run of this project.
+
+Only the ``guard_ring`` and ``differential_pair`` primitives are built so far, and they are signed off alone with the ``pair_offset`` row. The test that covers almost every finding is therefore not built yet, and the table names the pending rows that hold it. We update a row when its test lands. The last row is case 7.1 from a second review of the plan.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - At ff the drain-to-well current of pfet_g5v0d10v5 (0.4 % to 5 % of the drain current at 1.2 V to 2.0 V source-drain) bypassed cascodes whose wells were on VDD. At ff_hot (Vin = +1.0 V, D = +1) the upper branch fell to 0.07 to 0.19 Mohm, a gain limit near 47 dB and 9 to 11 mV of residue error, and a 1:1 PMOS cascode mirror read +6.2 % (ff_hot) and +8.6 % (ff_cold) against 1 %.
+     - critical
+     - Each PMOS cascode sits in its own n-well tied to its source (3.4 to 5.8 Mohm at both ff corners). ``current_mirror`` gets a body option, and the PMOS mirror range is 0.8 V to 2.2 V below VDD. ``guard_ring`` already draws an n-tap ring on a named net.
+     - Not built yet. The ``mirror_ratio`` row at ff_cold and ff_hot waits on ``primitives:spec:mirror_ratio`` and ``plan:primitives:current_mirror``. ``loopgain.dc_gain_db`` and ``residue.error_mv`` at ff wait on ``mdac:*`` and ``plan:stage:ota``.
+   * - O2
+     - In P2 the loop passes only OUTP and OUTN among the reachable nets of the flat extracted stage, and a deck can't split an inner net for a probe. Static P2 has no DC path at the summing and CMFB nodes, so AC and noise would run at an arbitrary operating point.
+     - major
+     - The feedback side of the flip switches comes out as ports FBP and FBN, joined to OUTP and OUTN except in the loop-gain bench. AC and noise benches tie the summing nodes to VCM through 1 Tohm and close an ideal common-mode loop on the CMFB node. The result is compared once with the step response.
+     - Not built yet. ``loopgain.phase_margin_deg`` at five corners waits on ``mdac:*``, ``plan:stage:ota`` and ``plan:stage:layout``.
+   * - O3
+     - The residue terms summed to exactly 2.0 mV. At tt with Vin = +0.2625 V, D = +1 and Cs/Cf 0.1 % high, the ratio term alone gives 0.74 mV against its 0.3 mV.
+     - major
+     - The budget keeps a 0.3 mV reserve and takes the sum at the worst input point. The stage's own ratio is held to 0.04 % (with B3).
+     - Not built yet. The sizing script's budget waits on ``plan:sizing:error_model``. The stage ratio check reads the stage's extracted netlist and waits with it on ``plan:stage:layout``. The array waits on ``plan:primitives:capacitor_array``.
+   * - O4
+     - Removing one contact of a multi-strip tail leaves the net whole. Widening one finger of ten by 0.5 um moves the merged width by 0.5 %, inside the 1 % that LVS allows.
+     - minor
+     - ``tail_contact_open`` removes every contact and via between the pair's common source and the tail sink. ``device_width_changed`` widens a whole device by at least 5 %.
+     - Not built yet. The two faults wait on ``plan:faults:tail_contact_open`` and ``plan:faults:device_width_changed``.
+   * - O5
+     - signoff renumbers the extracted devices, so the on-switches stay in the .noise analysis. The kit reads 16 % to 77 % of their true power, and -0.2 of it at ff_cold for a CMOS switch at 1.15 V.
+     - minor
+     - The figure is built from ngspice's per-device contributions. Saturated devices are kept, each on-switch is replaced by 4kT Ron from its extracted on-resistance, and the total is compared once with a hand calculation (with B4).
+     - Not built yet. ``noise.input_uv`` and its cross-check wait on ``mdac:*`` and ``plan:stage:ota``.
+   * - R1
+     - A stepped ramp that holds each level for 100 ns kept switch tracking error out of ``sndr_db``. A 10/20 um CMOS switch into 2 pF at ss, -40 C with a 4.69 MHz full-scale input gave HD5 of -59 dBc at 3.3 V (SNDR about 57 dB) and HD3 of -39 dBc at 3.0 V.
+     - major
+     - The SNDR comes from a conversion bench that runs the extracted stage on a coherent sine (61 cycles in 128 samples) as the first stage of the pipeline model. The input switch is sized for HD3 below -70 dBc at ss_cold.
+     - Not built yet. ``conversion.sndr_db`` at five corners waits on ``mdac:*``, ``plan:primitives:sampling_switch`` and ``plan:proof:behavioural_pipeline``. The 3.0 V crossing waits on ``plan:crossings:stage``.
+   * - R2
+     - With the OTA open loop in P1, a full-scale sample after 1.5 times full scale started P2 from a clipped +2.0 V and ended 3.1 mV off at 50 ns (5.7 mV from the swing limit). An integrated 3-sigma offset can swing the outputs by 0.5 V during P1.
+     - major
+     - OUTP and OUTN are shorted during P1 and released on P1E.
+     - Not built yet. The locked row ``overload_recovery`` (``residue.recovery_error_mv`` at most 2 mV) waits on ``mdac:*``, ``plan:stage:ota`` and ``plan:stage:clock_phases``.
+   * - R3
+     - Settling was sized at 27 C. With a constant IBIAS, gm/Id of the input device falls from 15 at -40 C to 9.6 at 125 C, so at ss, 125 C with high MIM capacitance tau grows to 6.4 to 6.9 ns and the error to 2.2 to 2.7 mV.
+     - major
+     - gm is sized at 125 C with high capacitance and the real Cp (about 1.6 mS, 170 uA per input device). The crossings add ss and ff at 125 C, 3.0 V, high capacitance.
+     - Not built yet. ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:*`` and ``plan:sizing:error_model``. The crossing runs wait on ``plan:crossings:stage``.
+   * - R4
+     - The CMFB node touches only capacitors and gates, so ngspice finds no operating point and the node starts at 0 V with the sinks off. With Cr/Cc of 1/4 the common mode needs 23 to 25 cycles, so the first 8 to 25 ramp levels and most of a 20-cycle supply average would measure start-up.
+     - major
+     - Benches set ``.options rshunt`` and run warm-up cycles. A startup bench ramps VDD with the clock running.
+     - Not built yet. The locked row ``startup`` (at most 30 cycles to within 10 mV) waits on ``mdac:*`` and ``plan:stage:cmfb``.
+   * - R5
+     - signoff takes 3 sigma about the sample mean and the nominal rows allow 50 mV of mean, so together they accept up to 100 mV. A comparator with +40 mV nominal error and 45 mV at 3 sigma would pass every row.
+     - minor
+     - An own check holds the worst nominal error plus 3 sigma to 50 mV, from the run's values.
+     - Not built yet. The check and its tests come with the comparator and wait on ``plan:stage:comparators``, and the offset rows they read on ``mdac:*``.
+   * - B1
+     - The plan gave 45 minutes on 8 cores, but one-thread runs scale with the core count, so about 320 core-minutes take about 160 minutes on 2 cores against a limit of 60. Eight fault rebuilds with a full ``make`` used most of the stage's time.
+     - critical
+     - CI is budgeted at about 100 core-minutes. Faults rebuild only the touched cell, the stage keeps "c" parasitics unless "rc" moves a figure, searches are bounded and CI runs the short forms.
+     - The measured CI time of every landing, kept in the CI budget note (doc/ci_budget.rst) from the first landing on.
+   * - B2
+     - At ff, 125 C with every length at 1 um the OTA gives 69.6 dB at the quiescent point and 65 dB at the swing end (0.92 mV of residue error from gain alone) against 76 dB. The 0.5 um pair needed for Cp of 0.2 pF has gm/gds of only 36.
+     - major
+     - The pair is 1 um long (about 200 um wide, Cp about 0.3 pF, f about 0.43), and sinks, sources and cascodes are 2 um. The gain is stated at the swing ends (72 dB in the plan) with the residue budget rebalanced. The second pole near 120 MHz means the margin must be shown at every corner with drawn parasitics.
+     - Not built yet. ``loopgain.dc_gain_db`` and ``loopgain.phase_margin_deg`` at five corners wait on ``mdac:*``, ``plan:stage:ota`` and ``plan:stage:layout``.
+   * - B3
+     - The locked ``capacitor_ratio`` row allows 0.1 %, which costs 0.74 mV of residue error on the ramp against a share of 0.3 mV. That share is 0.04 %, about 0.4 fF on 1 pF or two to four asymmetric metal crossings.
+     - minor
+     - An own check holds the stage's extracted Cs/Cf to 0.04 %. The top-plate routes are kept symmetric to both banks.
+     - Not built yet. The ratio check waits on ``plan:stage:layout``. The array waits on ``plan:primitives:capacitor_array`` and ``primitives:spec:capacitor_ratio``, and the residue agreement on ``plan:proof:residue_agreement``.
+   * - B4
+     - .noise on an nfet_g5v0d10v5 switch into 1 pF gave 40.6 uV at tt and 16.8 uV at ss_cold against 64 uV and 57 uV for kT/C, so the P2 on-switches nearly vanish from the figure.
+     - minor
+     - The noise bench adds their noise by hand from the extracted on-resistance. The OTA term is compared once with .noise on the ``ota`` cell alone.
+     - Not built yet. ``noise.input_uv`` and the comparison wait on ``mdac:*`` and ``plan:stage:ota``.
+   * - 7.1
+     - The 3.6 V end of the supply range is never simulated. Every crossing with a stated supply is at 3.0 V and every locked corner at 3.3 V, yet the ff drain-to-well current (0.4 % to 5 % over 0.8 V of source-drain voltage) grows about 2.6 times for 0.3 V. With own wells the upper branch is as low as 3.4 Mohm at ff, and 72 dB at 1.6 mS needs 2.5 Mohm for both branches in parallel.
+     - not stated
+     - The crossings now list ff at 3.6 V, at -40 C and 125 C, with the loop-gain bench (gain at the swing ends), the residue bench and the conversion bench.
+     - Not built yet. Held by ``plan:crossings:stage``. Only a reading of the plan and the specification stands behind the case, and nothing was simulated for it.
+
+Budgets that held
+-----------------
+
+The review recomputed the remaining budgets by hand, and they held: settling with slewing modelled (0.1 to 0.3 mV at 48.5 ns), noise (about 110 uV against 200 uV), reference kickback (3.75 mV, recovering with 5 ns), comparator offset (3 sigma of about 18 to 30 mV with the network's real attenuation of 0.69), SNDR with 2 mV of gain error in all eight stages (60.0 dB) and area (about 0.04 mm2). The supply current of about 1.0 mA was taken before the resizing for R3, and the plan's budget now gives about 1.2 mA against the 1.5 mA row. We have not rerun any of these figures.

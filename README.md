@@ -1,0 +1,47 @@
+# kiesel-tiles
+
+kiesel-tiles is a Magic Tcl library of matched layout primitives for the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1`. Each primitive is a Tcl proc that draws one cell in the open Magic session from a parameter dict and writes the cell's SPICE subcircuit from the same parameters, never from the drawing, so LVS compares two independent descriptions. Devices are drawn by the library's own finger rows on Magic's thick-oxide layers. No device generator of the PDK is placed.
+
+The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. The stage is not built yet.
+
+## Status
+
+| Primitive | Cells | State |
+|---|---|---|
+| `guard_ring` | ring_p_small, ring_p_medium, ring_p_large, ring_n_small, ring_n_medium, ring_n_large | drawn, DRC and extraction in signoff; LVS is open on a tool row (below) |
+| `differential_pair` | pair_n_w8, pair_n_w40, pair_n_w200, pair_p_w8, pair_p_w40, pair_p_w200 | drawn, DRC, LVS, extraction and the pair_offset row in signoff |
+| `capacitor_array`, `sampling_switch`, `current_mirror`, `differential_route`, logic family | | not drawn yet |
+
+Everything that is not met or not built yet is a row of `signoff/pending`, which CI prints.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ and runs `signoff run` on each configuration |
+| `make test` | builds the layouts and runs the project's own tests and checks (tcltest under Magic), ending with a line `N passed, N failed` |
+| `.ci/run` | installs what CI needs, runs `make test`, runs `signoff run signoff/primitives.toml` whole and prints `signoff/pending` |
+
+A failing test that is kept as a known miss is named in `tests/misses` with its reason, and does not fail the run.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges what the project builds: DRC on the PDK's KLayout deck and Magic's full rules, LVS in netgen, extraction, and every row of the specification at every corner on the extracted netlists. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The specification's limits are copies of locked files (`signoff/*.limits.toml`) and are never edited.
+
+## Tools
+
+These are used where they lie on the machine and are not installed by the project: Magic 8.3, netgen (through `signoff`), ngspice, KLayout with its Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian packages `tcl`, `tcllib`, `make`, `rsync`, `time` and `bc`, and fails at once when one of the machine's tools is missing.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| lib/ | the primitive library, Tcl package `kiesel` |
+| cells/ | build scripts and the three sizes of each primitive |
+| benches/ | ngspice testbenches of the specification's rows |
+| checks/ | own layout checks |
+| signoff/ | signoff configurations, locked limits, pending list |
+| tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
+| doc/ | primitive notes, design review table, CI budget |
+
+Built files go to build/, which is not committed.
