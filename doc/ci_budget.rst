@@ -1,0 +1,45 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a machine with 2 cores. Every bench, corner, sample and fault is a one-thread run, so we keep the budget in core-minutes (processor time of the step and all its children) and project the wall time on 2 cores as core-minutes divided by 2. The budget of the whole project is about 100 core-minutes.
+
+Measured
+--------
+
+The figures come from ``.ci/run`` on a clean clone with an empty HOME, on this machine with 8 cores. ``.ci/run`` prints the same table at its end (wall and processor seconds of each step, from ``/usr/bin/time``). The install step (apt) is not timed.
+
+.. list-table:: Landing of issue 2 (guard ring and differential pair), 2026-12-20
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists
+     - 5
+     - 1.7
+     - 1.7
+     - 0.03
+     - 0.03
+   * - Unit tests and own checks (109 tcltest cases)
+     - 5
+     - 3.1
+     - 3.1
+     - 0.05
+     - 0.05
+   * - signoff primitives (12 cells, pair_offset at 5 corners)
+     - 20
+     - 12.1
+     - 42.6
+     - 0.71
+     - 0.36
+   * - Total
+     - 100
+     - 16.9
+     - 47.4
+     - 0.79
+     - 0.44
+
+The projection assumes that signoff keeps both cores busy. A step that runs on one core takes its processor time as wall time, which for every step above is still far inside the limit.
