@@ -23,5 +23,18 @@ clean:
 	rm -rf build
 
 # TESTS
-test: layouts
+test: layouts check-rings sizing
 	tests/run
+
+# GUARD RINGS
+.PHONY: check-rings
+check-rings: layouts
+	@pairs=$$(ls build/gds/pair_*.gds 2>/dev/null); \
+	others=$$(ls build/gds/mirror_*.gds build/gds/switch_*.gds 2>/dev/null); \
+	if [ -z "$$pairs" ]; then echo "check-rings: no pair_*.gds in build/gds, run make layouts" >&2; exit 1; fi; \
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py $$pairs $$others
+
+# SIZING
+.PHONY: sizing
+sizing:
+	tclsh sizing/size_stage.tcl build/sizing

@@ -7,7 +7,7 @@ set folder [file join $root build]
 set status 0
 foreach {kind cells} $primitive_sizes {
     foreach {cell values} $cells {
-        set values [dict remove $values tail_current]
+        set values [dict remove $values tail_current reference_current]
         if {[catch {kiesel::$kind [dict merge $values [list name $cell folder $folder]]} message]} {
             puts stderr "$cell: $message"
             set status 1

@@ -3,7 +3,7 @@ Design review
 
 The design review of the stage plan found fourteen faults in the plan of the stage. Five concern ordinary operation, five concern limits and mode changes, and four concern the budgets. Two of them are critical: the ff drain-to-well current of the PMOS cascodes and the CI time. The plan was changed for each one, as stated in the architecture of the stage. The figures in the table are the review's own, from reading, hand calculation and short ngspice runs on single devices and on the bare sampling network. None of them comes from a run of this project.
 
-Only the ``guard_ring`` and ``differential_pair`` primitives are built so far, and they are signed off alone with the ``pair_offset`` row. The test that covers almost every finding is therefore not built yet, and the table names the pending rows that hold it. We update a row when its test lands. The last row is case 7.1 from a second review of the plan.
+The six primitives are built and signed off alone, but nothing of the stage is. The test that covers most findings is therefore not built yet, and the table names the pending rows that hold it. We update a row when its test lands. The last row is case 7.1 from a second review of the plan.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - At ff the drain-to-well current of pfet_g5v0d10v5 (0.4 % to 5 % of the drain current at 1.2 V to 2.0 V source-drain) bypassed cascodes whose wells were on VDD. At ff_hot (Vin = +1.0 V, D = +1) the upper branch fell to 0.07 to 0.19 Mohm, a gain limit near 47 dB and 9 to 11 mV of residue error, and a 1:1 PMOS cascode mirror read +6.2 % (ff_hot) and +8.6 % (ff_cold) against 1 %.
      - critical
      - Each PMOS cascode sits in its own n-well tied to its source (3.4 to 5.8 Mohm at both ff corners). ``current_mirror`` gets a body option, and the PMOS mirror range is 0.8 V to 2.2 V below VDD. ``guard_ring`` already draws an n-tap ring on a named net.
-     - Not built yet. The ``mirror_ratio`` row at ff_cold and ff_hot waits on ``primitives:spec:mirror_ratio`` and ``plan:primitives:current_mirror``. ``loopgain.dc_gain_db`` and ``residue.error_mv`` at ff wait on ``mdac:*`` and ``plan:stage:ota``.
+     - The ``mirror_ratio`` row at ff_cold and ff_hot on the three PMOS mirrors, whose cascodes have own wells: -0.08 % to -0.10 % at ff_cold and -0.30 % to -0.37 % at ff_hot (whole primitives run of 2026-12-20). A copy with the wells on VDD read +0.54 % at ff_hot, which does not reproduce the review's +6.2 % (primitive notes, current_mirror). ``loopgain.dc_gain_db`` and ``residue.error_mv`` at ff wait on ``mdac:*`` and ``plan:stage:ota``.
    * - O2
      - In P2 the loop passes only OUTP and OUTN among the reachable nets of the flat extracted stage, and a deck can't split an inner net for a probe. Static P2 has no DC path at the summing and CMFB nodes, so AC and noise would run at an arbitrary operating point.
      - major
@@ -31,7 +31,7 @@ Findings
      - The residue terms summed to exactly 2.0 mV. At tt with Vin = +0.2625 V, D = +1 and Cs/Cf 0.1 % high, the ratio term alone gives 0.74 mV against its 0.3 mV.
      - major
      - The budget keeps a 0.3 mV reserve and takes the sum at the worst input point. The stage's own ratio is held to 0.04 % (with B3).
-     - Not built yet. The sizing script's budget waits on ``plan:sizing:error_model``. The stage ratio check reads the stage's extracted netlist and waits with it on ``plan:stage:layout``. The array waits on ``plan:primitives:capacitor_array``.
+     - Not built yet. The sizing script's budget waits on ``plan:sizing:error_model``. The stage ratio check reads the stage's extracted netlist and waits with it on ``plan:stage:layout``. The array itself is built (see B3).
    * - O4
      - Removing one contact of a multi-strip tail leaves the net whole. Widening one finger of ten by 0.5 um moves the merged width by 0.5 %, inside the 1 % that LVS allows.
      - minor
@@ -81,7 +81,7 @@ Findings
      - The locked ``capacitor_ratio`` row allows 0.1 %, which costs 0.74 mV of residue error on the ramp against a share of 0.3 mV. That share is 0.04 %, about 0.4 fF on 1 pF or two to four asymmetric metal crossings.
      - minor
      - An own check holds the stage's extracted Cs/Cf to 0.04 %. The top-plate routes are kept symmetric to both banks.
-     - Not built yet. The ratio check waits on ``plan:stage:layout``. The array waits on ``plan:primitives:capacitor_array`` and ``primitives:spec:capacitor_ratio``, and the residue agreement on ``plan:proof:residue_agreement``.
+     - The ``capacitor_ratio`` row holds on the stage's own array (cap_stage) at -0.007 % to -0.001 % (whole primitives run of 2026-12-20), inside 0.04 %. The own check on the stage's extracted netlist waits on ``plan:stage:layout``, and the residue agreement on ``plan:proof:residue_agreement``.
    * - B4
      - .noise on an nfet_g5v0d10v5 switch into 1 pF gave 40.6 uV at tt and 16.8 uV at ss_cold against 64 uV and 57 uV for kT/C, so the P2 on-switches nearly vanish from the figure.
      - minor

@@ -231,3 +231,732 @@ benches/pair_offset.sp runs every pair cell at its rated tail current from an id
      - 0.020
 
 The offset hardly moves with the corner, which fits an IR drop in the extracted source network. The end fingers of an AABBBBAA row belong to device A and share their outer source strips with the dummies, so the extracted source resistance of A differs from that of B by a few ohms. pair_n_w8 is the comparator's input pair (8/1 um) and pair_n_w200 is near the OTA's input pair (about 200/1 um).
+
+sampling_switch
+---------------
+
+A switch of nfet_g5v0d10v5 and pfet_g5v0d10v5 in parallel between IN and OUT, where OUT is the capacitor side. Form ``cmos`` draws both devices, ``nmos`` and ``pmos`` draw one. CK high closes the switch: the NMOS gate is CK and the PMOS gate is CKB. On the capacitor side each device has a dummy of half its fingers at the same finger width, with both strips on OUT and its gate on the complementary clock (CKB for the NMOS dummy, CK for the PMOS dummy). When the switch opens, the dummy's channel forms from OUT and takes up the half of the main channel charge that would otherwise land on the capacitor.
+
+Each device is one finger row in its own guard ring: a p ring on VSS for the NMOS and an n ring in n-well on VDD for the PMOS. The main fingers end in OUT strips on both sides, and the dummy fingers stand beyond them, half at each end of the row and the odd one on the right, so they also serve as the row's end dummies. The PMOS ring sits right of the NMOS ring with 1 um between the NMOS ring and the n-well. The minimum is 0.36 um, because the n-tap must be 0.76 um from the p-tap (diff/tap.20) and the well reaches 0.4 um beyond the n-tap. Four metal 2 buses run straight through both rings, CK and CKB above the rows and OUT and IN below them (OUT nearest). The signal ports are labelled halfway along the buses, so that neither row's current crosses the whole cell in metal 2.
+
+The PMOS is sized by its own finger count at the NMOS finger width rather than by a width ratio. Both rows then have the same height, so the buses stay straight, and the PMOS dummy is exactly half for any ratio.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - IN
+     - metal 2
+     - input side
+   * - OUT
+     - metal 2
+     - capacitor side, both strips of every dummy
+   * - CK, CKB
+     - metal 2
+     - clock and its complement, CK high closes the switch
+   * - VDD
+     - metal 1
+     - PMOS body and n ring (forms cmos and pmos)
+   * - VSS
+     - metal 1
+     - NMOS body and p ring (forms cmos and nmos)
+
+The subcircuit lists the ports in the order IN OUT CK CKB VDD VSS, without the one that the form lacks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - name
+     - required
+     -
+     - cell name
+   * - form
+     - cmos
+     - cmos, nmos, pmos
+     - devices drawn
+   * - w
+     - required
+     - 0.42 to 20 um
+     - width of one finger, both devices
+   * - l
+     - 0.5
+     - 0.5 to 20 um
+     - gate length
+   * - fingers
+     - required for cmos and nmos
+     - 2 to 400, even
+     - NMOS fingers, refused by form pmos
+   * - p_fingers
+     - required for cmos and pmos
+     - 2 to 400, even
+     - PMOS fingers, refused by form nmos
+   * - bus_width
+     - 0.5
+     - 0.32 to 1 um
+     - width of the metal 2 buses
+   * - ring_width
+     - 0.5
+     - 0.41 to 2 um
+     - tap, li and metal 1 width of both rings
+   * - ring_pitch
+     - 0.5
+     - 0.36 to 5 um
+     - pitch of the ring cuts
+
+The bus and ring widths stop at 1 um and 2 um because wider ones would put the middle of a 20 um finger more than 15 um from the ring's cuts, which breaks the latch-up rules LU.2 and LU.3. A finger count must be even so that the dummy has exactly half of it.
+
+Figures marked "switch run" come from ``signoff sim`` on 2026-12-20 of the benches switch, switch_resistance and switch_distortion, with a configuration that holds only the three switch cells, with "rc" parasitics, and these benches. The areas come from its lvs on the same day.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Cell
+     - Form
+     - Finger width (um)
+     - Fingers NMOS, PMOS
+     - W NMOS, PMOS (um)
+     - Area (um2)
+   * - switch_cmos_w4
+     - cmos
+     - 2
+     - 2, 4
+     - 4, 8
+     - 133.5
+   * - switch_nmos_w20
+     - nmos
+     - 5
+     - 4
+     - 20
+     - 94.5
+   * - switch_cmos_w40
+     - cmos
+     - 10
+     - 4, 10
+     - 40, 100
+     - 438.0
+
+switch_cmos_w40 is the stage's input switch. switch_nmos_w20 suits a switch whose input stays near VCM, and switch_cmos_w4 the small switches of the comparators and the CMFB network.
+
+Input switch sizing
+~~~~~~~~~~~~~~~~~~~
+
+The input switch must keep HD3 below -70 dBc at ss_cold (ss, -40 C, 3.3 V) for a full-scale input of 4.77 MHz sampled onto 2 pF. analysis/switch_distortion.py runs one closed switch (CK at VDD, CKB at 0) from an ideal sine of 1.65 V +/- 0.5 V at 61/128 x 10 MHz = 4.765625 MHz into an ideal 2 pF. The transient has a fixed 0.1 ns step and reltol 1e-6, and the script takes the FFT of the last 61 cycles of V(OUT), resampled at 4096 points, so the record is coherent and needs no window. In a scratch run with a linear 200 ohm resistor in place of the switch, the same flow read HD3 of -196 dBc. tests/sampling_switch.test feeds the script synthetic sines with known harmonics.
+
+analysis/switch_sizing.py draws candidates with ``sampling_switch`` in a scratch folder and runs the script on their schematic netlists. All of them have 10 um fingers and L = 0.5 um.
+
+.. list-table:: HD3 in dBc on the schematic netlists, ``python3 analysis/switch_sizing.py`` (ss_cold) and ``python3 analysis/switch_sizing.py --process tt --temp 27`` (tt) on 2026-12-20
+   :header-rows: 1
+
+   * - W NMOS, PMOS (um)
+     - ss_cold
+     - tt
+   * - 20, 40
+     - -70.95
+     - -64.75
+   * - 20, 60
+     - -63.98
+     - -85.70
+   * - 40, 80
+     - -76.62
+     - -70.54
+   * - 40, 100
+     - -76.13
+     - -78.70
+   * - 40, 120
+     - -69.54
+     - -94.43
+   * - 60, 120
+     - -79.88
+     - -73.89
+   * - 80, 200
+     - -81.30
+     - -84.98
+
+HD3 has sharp nulls where the NMOS and PMOS contributions cancel, and they move with the corner (20/60 um reads -85.7 dBc at tt and -64.0 dBc at ss_cold). We therefore took the smallest size that holds the limit with margin at both corners, 40/100 um, rather than a null. The smallest candidate that meets the limit at ss_cold, 20/40 um, does so by 0.95 dB and misses it at tt.
+
+The chosen cell, switch_cmos_w40, reads HD3 = -76.13 dBc at ss_cold on its schematic netlist (``python3 analysis/switch_distortion.py run --netlist build/schematic/switch_cmos_w40.spice --cell switch_cmos_w40``, on 2026-12-20), with HD2 -56.01, HD5 -73.95 and THD -55.83 dBc. HD2 is a single-ended figure and cancels in the differential stage as far as the two sides match. The same script runs as a signoff command bench (``switch_distortion``) on the extracted cell with "rc" parasitics (switch run):
+
+.. list-table:: HD3 of switch_cmos_w40 in dBc, extracted with "rc"
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - -73.27
+     - -82.01
+     - -71.92
+     - -73.78
+     - -72.69
+
+The extracted wiring adds a linear resistance of about 16 ohm (see On-resistance), which moves the null, so the extracted HD3 is better at ss_cold and worse at the other corners than on the schematic. ss_hot keeps the least margin, 1.9 dB.
+
+Pedestal
+~~~~~~~~
+
+benches/switch_pedestal.sp closes two switch_cmos_w40 cells on DC inputs of 1.9 V and 1.4 V (VCM +/- 0.25 V), each into an ideal 1 pF, and opens them at 20 ns with CK falling and CKB rising together in 0.5 ns. The pedestal is the differential held voltage at 39.9 ns less the differential input, printed as ``pedestal_mv``. It is the figure of the stretch row switch_pedestal (+/-1 mV).
+
+.. list-table:: Pedestal in mV, extracted with "rc" (switch run)
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - -1.239
+     - -1.339
+     - -0.756
+     - -2.123
+     - -0.974
+
+The row is missed at tt, ss_cold and ff_cold. At tt the positive side steps by -1.31 mV and the negative side by -0.07 mV. We ran the same deck on the schematic netlist at tt with ngspice in a scratch folder, changing only the edge or the dummies. Without the dummies the pedestal is +37.0 mV, so they remove most of it. With edges of 0.1 ns, 0.5 ns and 2 ns it is -0.44 mV, -2.14 mV and -6.93 mV. A half-size dummy cancels exactly when the main channel splits its charge equally between IN and OUT. With an edge much longer than Ron C (about 0.1 ns here), most of the charge leaves through the ideal source on IN, so the dummy overcompensates, and by an amount that follows the channel charge and therefore the input. In the stage the input switches open after P1E, so with bottom-plate sampling their charge does not reach the sampled charge to first order (the architecture of the stage, Stage operation).
+
+On-resistance
+~~~~~~~~~~~~~
+
+benches/switch_resistance.sp closes every switch cell (CK at VDD, CKB at 0), holds its input at 1.15 V to 2.15 V and drives 1 A AC at 1 kHz into OUT, so the AC voltage across the switch is its small-signal resistance at zero current.
+
+.. list-table:: On-resistance in ohm, extracted with "rc" (switch run)
+   :header-rows: 1
+
+   * - Cell
+     - Input (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - switch_cmos_w4
+     - 1.15
+     - 997
+     - 855
+     - 1461
+     - 725
+     - 1185
+   * - 
+     - 1.40
+     - 1155
+     - 1097
+     - 1599
+     - 847
+     - 1212
+   * - 
+     - 1.65
+     - 1265
+     - 1375
+     - 1724
+     - 917
+     - 1270
+   * - 
+     - 1.90
+     - 1544
+     - 2006
+     - 2001
+     - 1133
+     - 1408
+   * - 
+     - 2.15
+     - 1871
+     - 1874
+     - 2299
+     - 1490
+     - 1664
+   * - switch_nmos_w20
+     - 1.15
+     - 198.9
+     - 168.7
+     - 286.9
+     - 148.7
+     - 247.6
+   * - 
+     - 1.40
+     - 246.4
+     - 213.5
+     - 360.1
+     - 179.4
+     - 299.8
+   * - 
+     - 1.65
+     - 347.9
+     - 327.6
+     - 510.6
+     - 245.5
+     - 396.6
+   * - 
+     - 1.90
+     - 718.1
+     - 1161
+     - 993.9
+     - 493.2
+     - 639.0
+   * - 
+     - 2.15
+     - 14477
+     - 601460
+     - 7910
+     - 20335
+     - 2071
+   * - switch_cmos_w40
+     - 1.15
+     - 104.9
+     - 90.6
+     - 146.6
+     - 80.1
+     - 125.2
+   * - 
+     - 1.40
+     - 119.8
+     - 112.7
+     - 155.5
+     - 92.5
+     - 121.9
+   * - 
+     - 1.65
+     - 119.3
+     - 130.9
+     - 154.8
+     - 91.0
+     - 119.9
+   * - 
+     - 1.90
+     - 131.7
+     - 159.5
+     - 166.6
+     - 99.7
+     - 125.7
+   * - 
+     - 2.15
+     - 148.9
+     - 143.8
+     - 182.3
+     - 119.1
+     - 140.8
+
+The NMOS-only switch is nearly open at 2.15 V, where VGS is only 1.15 V, so it is meant for inputs near VCM. The input switch stays between 80 and 183 ohm at every corner. Against the schematic netlists (``--schematic``, tt, 1.15 V: 927.8, 179.6 and 88.6 ohm) the "rc" wiring adds 69 ohm to switch_cmos_w4, 19 ohm to switch_nmos_w20 and 16 ohm to switch_cmos_w40.
+
+We checked switch_nmos_w20 at tt and 1.15 V by hand with Ron = 1/(mu Cox W/L (VGS - VT)). VGS is 2.15 V. A scratch ngspice op of one finger at VGS = 2.15 V and VSB = 1.15 V gives VT = 1.066 V (ngspice's vth of the kit's bin nhv_model.35). That bin has u0 = 0.0624 m2/Vs and toxe = 11.6 nm, so Cox = 2.98 fF/um2 and mu Cox = 186 uA/V2. With W/L = 20/0.5 this gives Ron = 1/(186e-6 x 40 x 1.084) = 124 ohm, against 179.6 ohm from the bench on the schematic netlist and 198.9 ohm extracted. The formula leaves out the model's source and drain resistance (rdsw = 725 ohm um, about 36 ohm for 20 um) and the mobility degradation at this gate field. With the 36 ohm added the hand figure is 160 ohm, 11 % below the bench.
+
+capacitor_array
+---------------
+
+A common-centroid array of unit sky130_fd_pr__cap_mim_m3_1 capacitors with one full ring of dummy units. Banks are given by name, unit count, top-plate net and bottom-plate net, so one call draws the stage's four banks, with the top plates of each side on one net. Every unit is a square MIM plate (capm) on a metal 3 bottom plate 0.2 um larger each way, with its top plate contacted to metal 4 over the whole plate. Dummy units are drawn the same way, and both of their plates are tied to the dummy net through a via3 in their tab, so no plate floats.
+
+Below every row runs a channel with one metal 1 track per bottom net (the dummy net's track last). Every unit has a metal 3 tab that crosses the whole channel and drops to its own track through via2 and via1. All tabs therefore have the same length and the same crossings, whichever track they reach. A metal 2 sheet on the dummy net covers the channel, with one opening for the via stack of each unit, so the top plates do not see the bank tracks. Without it the extracted ratio of a two-unit bank of 5 um units was about 1 % off, because a full-length track adds the same fringe to a bank of two units as to a bank of sixteen. Top plates reach metal 5 tracks, one per top net, laid over their row through via4, so a top net never crosses a bottom track. The tracks end on straps outside the array: metal 2 for the bottom nets on the left, metal 4 for the top nets on the right. The ports are labelled on the straps.
+
+Placement
+~~~~~~~~~
+
+The placement is made for any unit counts as follows:
+
+- The inner grid has about sqrt(2 N) columns for N units (or the columns given), and as many rows as are needed. A bank of odd count needs the grid's centre cell, so the grid is then made odd in both directions. At most one bank may have an odd count.
+- Positions are taken in pairs that are mirrored through the centre of the grid. A pair always goes to one bank, so every bank's centroid is the centre of the array in both directions. The centre cell, where it exists, goes to the odd bank or stays a dummy.
+- Pairs are handed out from the centre outwards. Larger banks are served first, because units at the centre of the array pick up about 0.05 fF more coupling to a shared top net than units at its edge, and in a large bank that is diluted. Each pair goes to the bank that has the fewest units next to those two positions, and among those to the bank furthest behind its share, which interleaves the banks. Positions left over become dummies, and the whole grid gets one more ring of dummy units.
+
+For the stage's four banks of 8 units this gives an 8 by 4 grid in which the Cs and Cf units of each side alternate along every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - name
+     - required
+     -
+     - cell name
+   * - banks
+     - required
+     - entries {name count top bottom}, count 1 to 512, one bottom net per bank, at most one odd count
+     - the banks
+   * - unit
+     - 8
+     - 2 to 30 um, and room for one metal 5 track per top net over the unit
+     - side of the square MIM plate
+   * - columns
+     - 0 (automatic)
+     - 0 to 64
+     - columns of the inner grid
+   * - dummy
+     - VSS
+     - a net name other than the banks' nets
+     - net of both plates of every dummy unit
+
+Ratio
+~~~~~
+
+benches/capacitor_ratio.sp drives the bottom net of one bank with 1 V AC at 1 MHz while every other net of the array sits at AC ground, and takes the capacitance between the bank's own plates from the current into its top net, so every coupling between those two nets is included. Each bank after the first is compared with the first bank per unit (the row capacitor_ratio). The figure is the same at the five corners to the printed digit, because the locked corners leave the capacitors typical.
+
+.. list-table:: Whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20, limit +/-0.1 %
+   :header-rows: 1
+
+   * - Cell
+     - Unit (um)
+     - Banks (units)
+     - Bank capacitance at tt (fF)
+     - Ratio error against the first bank (%)
+     - Area (um2)
+   * - cap_pair_small
+     - 4
+     - A 4, B 4
+     - 144.84, 144.79
+     - B -0.036
+     - 1692
+   * - cap_binary
+     - 8
+     - C1 2, C2 4, C4 8, C8 16
+     - 277.86, 555.51, 1110.99, 2221.88
+     - C2 -0.038, C4 -0.039, C8 -0.044
+     - 10397
+   * - cap_stage
+     - 8
+     - CSP 8, CFP 8, CSN 8, CFN 8
+     - 1110.88, 1110.81, 1110.87, 1110.87
+     - CFP -0.007, CSN -0.001, CFN -0.001
+     - 10589
+
+We compared the simulated bank capacitance once with a hand calculation. The kit's model gives C = 2.0 fF/um2 x (w + 0.15 um)(l + 0.15 um) per unit at the typical corner, which is the area term plus a perimeter term. For CSP of cap_stage that is 8 x 2.0 x 8.15 x 8.15 = 1062.76 fF (1024.0 fF of area and 38.76 fF of perimeter). The extracted netlist adds 48.12 fF between BSP and SUMP, which gives 1110.88 fF, equal to the simulated 1110.88 fF. For bank A of cap_pair_small the same sum is 4 x 2.0 x 4.15 x 4.15 + 7.06 = 144.84 fF, against 144.842 fF simulated.
+
+differential_route
+------------------
+
+Two parallel signal wires, legs P and N, run on one metal layer between grounded shield wires, over a grounded plane on the layer directly below. A shield runs outside each leg, and a middle shield can run between them. Each shield carries a via strip down to the plane along every straight piece, so the shields and the plane form one net. The plane covers the whole route and reaches 1 um beyond both ends. For a metal 1 route the plane is local interconnect. We keep the plane directly below on every layer so that each leg sees its plane one dielectric away and nothing under the cell couples to it. The higher sheet resistance of li does not matter for a plane at AC ground.
+
+The route starts towards +x and follows a list of right-angle turns. Both legs keep their side through every turn (P on the left of the direction of travel), so a leg on the inside of a left turn is on the outside of a right turn. The proc takes only a bend list with as many left as right turns. Both legs then have the length of the centreline and the same number of inner and outer corners. Any other list is refused. We chose this over adding a jog to the shorter leg, because a jog would give that leg corners that the other leg lacks. On every straight piece the cross-section is mirror-symmetric about the centreline, and an inner corner of one leg is the mirror image of an inner corner of the other.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - P1, P2
+     - route layer
+     - start and end of leg P
+   * - N1, N2
+     - route layer
+     - start and end of leg N
+   * - VSS (the net parameter)
+     - route layer
+     - shields and plane, labelled on the left outer shield at the start
+
+.. list-table:: Layers
+   :header-rows: 1
+
+   * - Route layer
+     - Plane
+     - Via strip
+     - Least width and spacing (um)
+     - Least shield width (um)
+   * - m1
+     - li
+     - mcon
+     - 0.14
+     - 0.23
+   * - m2
+     - m1
+     - via1
+     - 0.14
+     - 0.26
+   * - m3
+     - m2
+     - via2
+     - 0.3
+     - 0.33
+   * - m4
+     - m3
+     - via3
+     - 0.3
+     - 0.33
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - name
+     - required
+     -
+     - cell name
+   * - layer
+     - m2
+     - m1, m2, m3, m4
+     - layer of the legs and shields
+   * - width
+     - 0.5
+     - 0.14 to 3 um, at least the layer's minimum
+     - width of each leg
+   * - spacing
+     - 0.5
+     - 0.14 to 5 um, at least the layer's minimum
+     - gap between neighbouring wires
+   * - length
+     - required
+     - 1 to 2000 um
+     - first straight segment, along the centreline
+   * - bends
+     - none
+     - up to 64 entries, as many left as right
+     - list of {turn length}, with turn left or right and the next segment's length in um (up to 2000 um)
+   * - middle_shield
+     - yes
+     - yes, no
+     - a shield between the legs
+   * - shield_width
+     - 0.5
+     - 0.14 to 3 um, at least the via strip's minimum
+     - width of every shield
+   * - net
+     - VSS
+     - a net name other than P1, P2, N1, N2
+     - shield and plane net
+
+Legs and shields are at most 3 um wide, so they stay out of the wide-metal spacing rules. The first and last segments must be at least half the route width plus 1 um long, and every middle segment the full route width plus 1 um, so that each shield keeps a straight piece for its via strip. Segments that do not share a corner must stay 1 um apart, counting the plane's overhang at the ends. A bend list that breaks one of these rules is refused with an error that names bends or length.
+
+LVS
+~~~
+
+A cell of wires alone has no device, and signoff's lvs refuses such a cell. Each leg therefore carries the kit's metal resistor marker (rm1 to rm4, GDS datatype 13) over a piece one minimum width long, in the middle of the longest straight span, side by side in both legs. Magic extracts it as sky130_fd_pr__res_generic_m1 to m4, so each leg is a resistor from P1 to P2 and from N1 to N2, and the subcircuit holds these two resistors (for metal 2 ``RP P1 P2 sky130_fd_pr__res_generic_m2 W=0.5 L=0.14``). signoff compares connectivity and pins and not the resistor bodies. It reports "2 devices and 5 ports match" for every route. In a probe run on the same scratch configuration, a crossed schematic (P1 to N2) failed as "devices wired differently", and a leg bridged to a shield failed as "the ports P2 and VSS are shorted".
+
+Two limits come with the marker. Magic gives the marked piece a node of its own, and the capacitance of that piece goes to this floating node and not to the leg. This is 0.038 fF per leg in route_short (0.7 % of the leg) and the same in both legs, so it does not move the imbalance. The shields and the plane carry no device, so lvs would not see a shield that has lost its vias. tests/differential_route.test therefore extracts a straight and a bent test route with Magic and requires exactly the five labelled nodes and the two link bodies. With the via strip of one shield erased, the same extraction shows a third unlabelled node.
+
+Sizes
+~~~~~
+
+The areas are signoff's figures CELL.area_um2 from ``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration that held only the three route cells and the locked limits, on 2026-12-20. All three pass drc, lvs and pex there. The capacitances and the imbalance come from ``signoff sim`` of the route bench at tt on the same configuration and the same day.
+
+benches/route_imbalance.sp drives both ends of one leg with 1 V AC at 1 MHz and holds every other net of the cell at AC ground, the substrate included. The source current gives the leg's capacitance, and the imbalance is 100 (C_P - C_N) / ((C_P + C_N) / 2).
+
+.. list-table:: Leg capacitance at tt, limit +/-1 %
+   :header-rows: 1
+
+   * - Cell
+     - Layer
+     - Bends
+     - Leg length (um)
+     - Area (um2)
+     - C_P, C_N (fF)
+     - Imbalance (%)
+   * - route_short
+     - m2, middle shield
+     - none
+     - 20
+     - 99
+     - 5.469, 5.469
+     - 0
+   * - route_long
+     - m2, middle shield
+     - length 100, left 50, right 100
+     - 250
+     - 11009
+     - 67.80, 67.80
+     - 0
+   * - route_m3
+     - m3, no middle shield
+     - length 40, left 20, left 30, right 20, right 40
+     - 150
+     - 2262
+     - 40.48, 40.48
+     - 0
+
+All three use 0.5 um wires, 0.5 um gaps and 0.5 um shields. Magic's extraction gives the two legs equal capacitance to the last printed digit, as the mirror symmetry leads us to expect. route_m3 is an S shape with no point symmetry, which shows that the balance comes from swapping the legs at alternate turns and not from the route's outline.
+
+Hand check
+~~~~~~~~~~
+
+We compared route_short with a hand calculation from the extraction rules in Magic's sky130A technology file. Over the metal 1 plane, metal 2 has 133.86 aF/um2 of area capacitance and 67.05 aF/um of fringe per edge. Sidewall coupling between metal 2 wires is 50 aF/um divided by the gap plus 0.3 um. Per micron of a 0.5 um leg with neighbours 0.5 um away on both sides this gives:
+
+- area: 66.9 aF/um
+- sidewall to both neighbours: 2 x 62.5 = 125.0 aF/um
+- fringe to the plane from both edges: at most 134.1 aF/um, less where the neighbours cut the field
+
+The leg holds 19.86 um of wire outside its link, so the hand estimate is 3.81 fF without fringe and 6.47 fF with all of it. Magic gives 5.469 fF (275 aF/um), between the two and 0.85 of the upper one. About 62 % of the free fringe is therefore kept at a 0.5 um gap. Two probe cells of 100 um on metal 2, extracted with Magic in the way signoff does, back the parts. With no middle shield the legs couple by 62.50 aF/um, which is the sidewall term. With 5 um gaps a leg has 214 aF/um against 220 aF/um by hand with the whole fringe.
+
+current_mirror
+--------------
+
+A current mirror of thick-oxide devices with one reference and up to eight outputs at whole ratios. The bottom devices share one finger row with their gates on REF. Their fingers come in pairs around a drain strip, so neighbouring devices share a source strip on the rail, and the pairs are ordered either about the row's centre (centroid, one half mirrored onto the other) or round-robin (interdigitated). One dummy finger at each end has its gate on REF and both strips on the rail, so it is shorted.
+
+With the cascode on, each device's cascode sits on a diffusion island of its own above the bottom row, with the gates on BIAS and one dummy finger at each end. The cascode's source net (MIDk) is joined to the bottom row's drain bus of the same device by a metal 3 strap in the gap after the island, and REF's cascode drain is joined to the REF gate bus the same way. The bottom devices' gates on REF and the cascode drain of the reference on REF make a low-voltage cascode, biased from BIAS. Without the cascode, REF's drain strips have their own bus, strapped to the gate bus.
+
+Every PMOS cascode sits by default in an n-well of its own with an n-tap ring tied to its source (cascode_body own), because at the ff corners pfet_g5v0d10v5 draws a current from drain to n-well that bypasses a cascode whose well is on VDD (finding O1 of the design review). The bottom row then has its own ring on the rail. With cascode_body common, and for NMOS, one ring on the rail surrounds the whole mirror.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - REF
+     - metal 2
+     - reference current in, gate of the bottom devices
+   * - BIAS
+     - metal 2
+     - cascode gate bias (cascoded mirrors only)
+   * - OUT1 to OUTn
+     - metal 2
+     - outputs
+   * - VSS or VDD
+     - metal 2
+     - rail, sources of the bottom devices and the ring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - name
+     - required
+     -
+     - cell name
+   * - type
+     - n
+     - n, p
+     - device type
+   * - w
+     - required
+     - 0.42 to 20 um
+     - finger width
+   * - l
+     - 2
+     - 0.5 to 20 um
+     - length of the bottom devices
+   * - ratios
+     - required
+     - one to eight whole numbers from 1 to 16
+     - output current over reference current
+   * - unit_fingers
+     - required
+     - 2 to 200, even
+     - fingers of the reference device; output k has ratio k times as many
+   * - cascode
+     - on
+     - on, off
+     - cascode devices
+   * - cascode_l
+     - l
+     - 0.5 to 20 um
+     - length of the cascodes
+   * - cascode_body
+     - own for PMOS, common for NMOS
+     - common, own (PMOS only)
+     - well of each cascode
+   * - pattern
+     - centroid
+     - centroid, interdigitated
+     - order of the bottom row. Centroid allows one device with an odd number of finger pairs, which takes the centre
+   * - bus_width, ring_width, ring_pitch
+     - 0.5, 0.5, 0.5
+     - as differential_pair
+     - buses and rings
+   * - rail
+     - VSS for n, VDD for p
+     - a net name other than the mirror's own
+     - source rail and ring net
+
+Ratio
+~~~~~
+
+benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's reference current and holds BIAS 0.4 V inside the REF node (above it for NMOS, below for PMOS), which keeps the bottom devices at about 0.4 V of drain-source voltage. One source walks every output across the row's range in 51 steps, 0.8 V to 2.5 V for NMOS and 2.2 V to 0.8 V below VDD for PMOS, and each output's current is read by its own 0 V source. The figure is the error against the reference current times the drawn ratio at the step where its magnitude is largest, with its sign.
+
+.. list-table:: Worst ratio error in %, every output alike, limit +/-1 %, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Type
+     - Finger W x L (um)
+     - REF:OUT
+     - REF fingers
+     - REF (uA)
+     - Area (um2)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - mirror_n_fold
+     - NMOS
+     - 10 x 2
+     - 1:1:1
+     - 20
+     - 340
+     - 6336.1
+     - 0.052
+     - 0.028
+     - 0.114
+     - 0.030
+     - 0.121
+   * - mirror_n_small
+     - NMOS
+     - 4 x 2
+     - 1:1:2
+     - 4
+     - 20
+     - 1675.8
+     - 0.073
+     - 0.044
+     - 0.152
+     - 0.044
+     - 0.153
+   * - mirror_n_three
+     - NMOS
+     - 2 x 2
+     - 1:1:1:1
+     - 4
+     - 10
+     - 1666.5
+     - 0.132
+     - 0.083
+     - 0.247
+     - 0.087
+     - 0.254
+   * - mirror_p_fold
+     - PMOS
+     - 10 x 2
+     - 1:1:1
+     - 8
+     - 100
+     - 3318.9
+     - -0.138
+     - -0.101
+     - -0.377
+     - -0.085
+     - -0.300
+   * - mirror_p_small
+     - PMOS
+     - 4 x 2
+     - 1:1:2
+     - 4
+     - 20
+     - 1755.4
+     - -0.137
+     - -0.098
+     - -0.410
+     - -0.082
+     - -0.308
+   * - mirror_p_three
+     - PMOS
+     - 2 x 2
+     - 1:1:1:1
+     - 4
+     - 10
+     - 1765.3
+     - -0.171
+     - -0.123
+     - -0.548
+     - -0.100
+     - -0.373
+
+The ff_cold and ff_hot columns of the PMOS cells are the test of finding O1. We also drew a copy of mirror_p_small with cascode_body common (all cascodes and the bottom row in one n-well on VDD) and ran the same testbench on it at three corners with ``signoff sim`` on 2026-12-20, outside the configuration. It read +0.54 % at ff_hot, -0.15 % at ff_cold and -0.30 % at tt, against -0.31 %, -0.08 % and -0.14 % with own wells. The ff_hot error grows and changes sign with the well on VDD, as O1 describes, but in this testbench it stays far below the +6.2 % that the review reports for a 1:1 mirror at ff_hot, so we have not reproduced that figure.

@@ -2,6 +2,27 @@
 
 namespace eval kiesel {
     variable port_count 0
+    variable offset {0 0}
+}
+
+# Draw a script's shapes shifted by dx dy
+proc kiesel::shifted {dx dy script} {
+    variable offset
+    set saved $offset
+    set offset [list [expr {[lindex $saved 0] + $dx}] [expr {[lindex $saved 1] + $dy}]]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set offset $saved
+    }
+}
+
+proc kiesel::place {x1 y1 x2 y2} {
+    variable offset
+    lassign $offset dx dy
+    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
+    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
+    box [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $dy}]]
 }
 
 proc kiesel::um {nm} {
@@ -9,14 +30,12 @@ proc kiesel::um {nm} {
 }
 
 proc kiesel::paint {layer x1 y1 x2 y2} {
-    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
-    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    place $x1 $y1 $x2 $y2
     ::magic::paint $layer
 }
 
 proc kiesel::erase_layer {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    place $x1 $y1 $x2 $y2
     ::magic::erase $layer
 }
 
@@ -55,7 +74,7 @@ proc kiesel::cut_row {layer size pitch x1 y1 x2 y2} {
 # PORTS
 proc kiesel::port {name layer x1 y1 x2 y2} {
     variable port_count
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    place $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
     incr port_count
     ::magic::port make $port_count
@@ -63,6 +82,7 @@ proc kiesel::port {name layer x1 y1 x2 y2} {
 
 proc kiesel::new_cell {name} {
     variable port_count 0
+    variable offset {0 0}
     drc off
     # a cell of the same name from an earlier call is dropped first
     load kiesel_scratch -silent

@@ -76,6 +76,12 @@ proc kiesel::check_value {owner key kind value limits} {
             }
             return $value
         }
+        list {
+            if {[catch {llength $value}]} {
+                fail $owner "parameter '$key' is '$value', not a Tcl list"
+            }
+            return $value
+        }
         box {
             if {[llength $value] != 4} {
                 fail $owner "parameter '$key' is '$value', not four coordinates in um"

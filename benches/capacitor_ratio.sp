@@ -1,0 +1,87 @@
+* capacitor ratio, every bank of every array against its first bank
+* One instance per bank: the bank's bottom net is driven with 1 V AC, every
+* other net sits at AC ground, and the current into the bank's top net gives
+* the capacitance between its own plates, coupling included.
+
+
+
+* CAP_PAIR_SMALL
+X11 t11 b11 0 0 cap_pair_small
+V11T t11 0 0
+V11B b11 0 0 ac 1
+X12 t12 0 b12 0 cap_pair_small
+V12T t12 0 0
+V12B b12 0 0 ac 1
+
+* CAP_BINARY
+X21 t21 b21 0 0 0 0 cap_binary
+V21T t21 0 0
+V21B b21 0 0 ac 1
+X22 t22 0 b22 0 0 0 cap_binary
+V22T t22 0 0
+V22B b22 0 0 ac 1
+X23 t23 0 0 b23 0 0 cap_binary
+V23T t23 0 0
+V23B b23 0 0 ac 1
+X24 t24 0 0 0 b24 0 cap_binary
+V24T t24 0 0
+V24B b24 0 0 ac 1
+
+* CAP_STAGE, SUMP SUMN BSP BFP BSN BFN VSS
+X31 t31 0 b31 0 0 0 0 cap_stage
+V31T t31 0 0
+V31B b31 0 0 ac 1
+X32 t32 0 0 b32 0 0 0 cap_stage
+V32T t32 0 0
+V32B b32 0 0 ac 1
+X33 0 t33 0 0 b33 0 0 cap_stage
+V33T t33 0 0
+V33B b33 0 0 ac 1
+X34 0 t34 0 0 0 b34 0 cap_stage
+V34T t34 0 0
+V34B b34 0 0 ac 1
+
+.control
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+
+* BANK CAPACITANCE IN FF
+let c11 = 1e15 * abs(imag(i(v11t))) / omega
+let c12 = 1e15 * abs(imag(i(v12t))) / omega
+let c21 = 1e15 * abs(imag(i(v21t))) / omega
+let c22 = 1e15 * abs(imag(i(v22t))) / omega
+let c23 = 1e15 * abs(imag(i(v23t))) / omega
+let c24 = 1e15 * abs(imag(i(v24t))) / omega
+let c31 = 1e15 * abs(imag(i(v31t))) / omega
+let c32 = 1e15 * abs(imag(i(v32t))) / omega
+let c33 = 1e15 * abs(imag(i(v33t))) / omega
+let c34 = 1e15 * abs(imag(i(v34t))) / omega
+
+* EACH BANK AGAINST THE FIRST, PER UNIT
+let e12 = 100 * ((c12 / 4) / (c11 / 4) - 1)
+let e22 = 100 * ((c22 / 4) / (c21 / 2) - 1)
+let e23 = 100 * ((c23 / 8) / (c21 / 2) - 1)
+let e24 = 100 * ((c24 / 16) / (c21 / 2) - 1)
+let e32 = 100 * ((c32 / 8) / (c31 / 8) - 1)
+let e33 = 100 * ((c33 / 8) / (c31 / 8) - 1)
+let e34 = 100 * ((c34 / 8) / (c31 / 8) - 1)
+
+echo "cell cap_pair_small bank A units 4 capacitance $&c11 fF"
+echo "ratio_error_pct = $&e12"
+echo "cell cap_pair_small bank B units 4 capacitance $&c12 fF"
+echo "cell cap_binary bank C1 units 2 capacitance $&c21 fF"
+echo "ratio_error_pct = $&e22"
+echo "cell cap_binary bank C2 units 4 capacitance $&c22 fF"
+echo "ratio_error_pct = $&e23"
+echo "cell cap_binary bank C4 units 8 capacitance $&c23 fF"
+echo "ratio_error_pct = $&e24"
+echo "cell cap_binary bank C8 units 16 capacitance $&c24 fF"
+echo "cell cap_stage bank CSP units 8 capacitance $&c31 fF"
+echo "ratio_error_pct = $&e32"
+echo "cell cap_stage bank CFP units 8 capacitance $&c32 fF"
+echo "ratio_error_pct = $&e33"
+echo "cell cap_stage bank CSN units 8 capacitance $&c33 fF"
+echo "ratio_error_pct = $&e34"
+echo "cell cap_stage bank CFN units 8 capacitance $&c34 fF"
+.endc
+.end

@@ -1,0 +1,100 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+source [file join $::env(KIESEL_ROOT) tests deck_cases.tcl]
+
+namespace eval ratio_test {
+    variable banks {pair_small:B binary:C2 binary:C4 binary:C8 stage:CFP stage:CSN stage:CFN}
+    variable capacitances {}
+}
+
+# DECK RUN
+# Seven ratios, and the capacitance of every bank as the bench prints it
+proc ratio_test::run {case} {
+    variable capacitances
+    set capacitances {}
+    lassign [deck_cases::run capacitor_ratio $case ratio_error_pct 7] values output
+    foreach line [split $output \n] {
+        if {[regexp {^cell (\S+) bank (\S+) units \d+ capacitance (\S+) fF$} $line -> cell bank value]} {
+            dict set capacitances "$cell $bank" $value
+        }
+    }
+    return $values
+}
+
+proc ratio_test::misread {values expected {tolerance ""}} {
+    variable banks
+    deck_cases::misread $values $expected $banks $tolerance
+}
+
+# EXACT RATIOS
+test capacitor-ratio-exact "every bank holds its unit count exactly" -body {
+    ratio_test::misread [ratio_test::run exact] {0 0 0 0 0 0 0}
+} -result {}
+
+# LIMIT AND SIGN
+test capacitor-ratio-stage-high "CFP 0.101 % high per unit" -body {
+    ratio_test::misread [ratio_test::run stage_high] {0 0 0 0 0.101 0 0}
+} -result {}
+
+test capacitor-ratio-stage-low "CFP 0.101 % low per unit" -body {
+    ratio_test::misread [ratio_test::run stage_low] {0 0 0 0 -0.101 0 0}
+} -result {}
+
+test capacitor-ratio-binary-apart "C4 0.05 % high, C8 0.2 % low" -body {
+    ratio_test::misread [ratio_test::run binary_apart] {0 0 0.05 -0.2 0 0 0}
+} -result {}
+
+test capacitor-ratio-binary-reversed "C4 0.2 % low, C8 0.05 % high" -body {
+    ratio_test::misread [ratio_test::run binary_reversed] {0 0 -0.2 0.05 0 0 0}
+} -result {}
+
+# 100 * (1 / 1.002 - 1) is -0.19960
+test capacitor-ratio-reference-high "C1 0.2 % high moves every other binary bank" -body {
+    ratio_test::misread [ratio_test::run reference_high] {0 -0.1996 -0.1996 -0.1996 0 0 0}
+} -result {}
+
+# COUPLING
+test capacitor-ratio-coupled "large coupling to nets at AC ground leaves every reading" -body {
+    set plain [ratio_test::run binary_apart]
+    ratio_test::misread [ratio_test::run coupled] $plain 1e-6
+} -result {}
+
+test capacitor-ratio-own-plates "printed capacitance is the bank's own, coupling left out" -body {
+    ratio_test::run coupled
+    set expected {
+        {cap_pair_small A} 400 {cap_pair_small B} 400
+        {cap_binary C1} 200 {cap_binary C2} 400 {cap_binary C4} 800.4 {cap_binary C8} 1596.8
+        {cap_stage CSP} 800 {cap_stage CFP} 800 {cap_stage CSN} 800 {cap_stage CFN} 800
+    }
+    set misread {}
+    dict for {bank value} $expected {
+        if {![dict exists $ratio_test::capacitances $bank]} {
+            lappend misread "$bank missing"
+        } elseif {abs([dict get $ratio_test::capacitances $bank] - $value) > 1e-6 * $value} {
+            lappend misread "$bank [dict get $ratio_test::capacitances $bank]"
+        }
+    }
+    set misread
+} -result {}
+
+# BROKEN NETLISTS
+test capacitor-ratio-no-binary "a case without cap_binary gives no readings" -body {
+    ratio_test::run no_binary
+} -returnCodes error -match glob -result {capacitor_ratio: *}
+
+test capacitor-ratio-garbled-reference "C1 without a value gives no readings" -body {
+    ratio_test::run garbled_reference
+} -returnCodes error -match glob -result {capacitor_ratio: *}
+
+# Part of C4 has no value. Read without it, C4 would be 0.05 % low and pass.
+test capacitor-ratio-garbled "a capacitor line without a value gives no readings" -body {
+    ratio_test::run garbled
+} -returnCodes error -match glob -result {capacitor_ratio: *}
+
+test capacitor-ratio-no-case "a missing case netlist is an error" -body {
+    ratio_test::run absent
+} -returnCodes error -match glob -result {capacitor_ratio: no case netlist *}
+
+namespace delete ratio_test
+cleanupTests

@@ -1,0 +1,2 @@
+set inputs {}
+dict set inputs specification residue_error_mv 2.0

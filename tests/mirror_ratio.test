@@ -1,0 +1,88 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+source [file join $::env(KIESEL_ROOT) tests deck_cases.tcl]
+
+namespace eval mirror_ratio_test {
+    variable printed {}
+    variable outputs {
+        mirror_n_fold:OUT1 mirror_n_fold:OUT2
+        mirror_n_small:OUT1 mirror_n_small:OUT2
+        mirror_n_three:OUT1 mirror_n_three:OUT2 mirror_n_three:OUT3
+        mirror_p_fold:OUT1 mirror_p_fold:OUT2
+        mirror_p_small:OUT1 mirror_p_small:OUT2
+        mirror_p_three:OUT1 mirror_p_three:OUT2 mirror_p_three:OUT3
+    }
+}
+
+# DECK RUN
+# The supply that the sign-off tool fills in is set to 3.3 V here.
+proc mirror_ratio_test::run {case} {
+    variable outputs
+    variable printed
+    set printed {}
+    lassign [deck_cases::run mirror_ratio $case ratio_error_pct [llength $outputs] {{{vdd}} 3.3}] values output
+    foreach line [split $output \n] {
+        if {[regexp {^cell (\S+) output (\S+) ratio (\S+) worst } $line -> cell output ratio]} {
+            lappend printed "$cell:$output $ratio"
+        }
+    }
+    return $values
+}
+
+proc mirror_ratio_test::misread {values expected} {
+    variable outputs
+    deck_cases::misread $values $expected $outputs
+}
+
+# EXACT RATIOS
+test mirror-ratio-exact "every output holds its ratio exactly" -body {
+    mirror_ratio_test::misread [mirror_ratio_test::run exact] {0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+} -result {}
+
+test mirror-ratio-labels "each reading names its cell, output and drawn ratio" -body {
+    mirror_ratio_test::run exact
+    set mirror_ratio_test::printed
+} -result [list {mirror_n_fold:OUT1 1} {mirror_n_fold:OUT2 1} {mirror_n_small:OUT1 1} {mirror_n_small:OUT2 2} \
+    {mirror_n_three:OUT1 1} {mirror_n_three:OUT2 1} {mirror_n_three:OUT3 1} \
+    {mirror_p_fold:OUT1 1} {mirror_p_fold:OUT2 1} {mirror_p_small:OUT1 1} {mirror_p_small:OUT2 2} \
+    {mirror_p_three:OUT1 1} {mirror_p_three:OUT2 1} {mirror_p_three:OUT3 1}]
+
+# LIMIT, SIGN AND WORST
+# Each output runs linearly between its two ends. The worst reading must
+# keep its sign and come from the end with the larger error, whichever end
+# of the walk that is.
+test mirror-ratio-high "1.01 % high at one end, 0.2 % low at the other" -body {
+    mirror_ratio_test::misread [mirror_ratio_test::run high] {0 0 1.01 0 0 0 0 1.01 0 0 0 0 0 0}
+} -result {}
+
+test mirror-ratio-low "1.01 % low at one end, 0.2 % high at the other" -body {
+    mirror_ratio_test::misread [mirror_ratio_test::run low] {0 -1.01 0 0 0 0 0 0 0 0 0 0 -1.01 0}
+} -result {}
+
+test mirror-ratio-high-fails-limit "a 1.01 % reading lies outside the 1 % limit" -body {
+    lmap value [mirror_ratio_test::run high] {expr {abs($value) > 1.0}}
+} -result {0 0 1 0 0 0 0 1 0 0 0 0 0 0}
+
+# RATIO
+# Read against I_ref alone, these outputs would be 99.4 % and 101 % high.
+test mirror-ratio-ratio-two "ratio 2 outputs are read against twice the reference" -body {
+    mirror_ratio_test::misread [mirror_ratio_test::run ratio_two] {0 0 0 -0.3 0 0 0 0 0 0 0.5 0 0 0}
+} -result {}
+
+# BROKEN NETLISTS
+test mirror-ratio-no-p-fold "a case without mirror_p_fold gives no readings" -body {
+    mirror_ratio_test::run no_p_fold
+} -returnCodes error -match glob -result {mirror_ratio: *}
+
+# Part of OUT1 has no value. Read without it, OUT1 would be 0.5 % low and pass.
+test mirror-ratio-garbled "a source line without a value gives no readings" -body {
+    mirror_ratio_test::run garbled
+} -returnCodes error -match glob -result {mirror_ratio: *}
+
+test mirror-ratio-no-case "a missing case netlist is an error" -body {
+    mirror_ratio_test::run absent
+} -returnCodes error -match glob -result {mirror_ratio: no case netlist *}
+
+namespace delete mirror_ratio_test
+cleanupTests

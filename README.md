@@ -9,17 +9,21 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | Primitive | Cells | State |
 |---|---|---|
 | `guard_ring` | ring_p_small, ring_p_medium, ring_p_large, ring_n_small, ring_n_medium, ring_n_large | drawn, DRC and extraction in signoff; LVS is open on a tool row (below) |
-| `differential_pair` | pair_n_w8, pair_n_w40, pair_n_w200, pair_p_w8, pair_p_w40, pair_p_w200 | drawn, DRC, LVS, extraction and the pair_offset row in signoff |
-| `capacitor_array`, `sampling_switch`, `current_mirror`, `differential_route`, logic family | | not drawn yet |
+| `differential_pair` | pair_n_w8, pair_n_w40, pair_n_w200, pair_p_w8, pair_p_w40, pair_p_w200 | DRC, LVS, extraction and the pair_offset row in signoff |
+| `capacitor_array` | cap_pair_small, cap_binary, cap_stage | DRC, LVS, extraction and the capacitor_ratio row in signoff |
+| `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three | DRC, LVS, extraction and the mirror_ratio row in signoff |
+| `differential_route` | route_short, route_long, route_m3 | DRC, LVS, extraction and the route_imbalance row in signoff |
+| `sampling_switch` | switch_* | see doc/primitives.rst |
+| logic family | | not drawn yet |
 
-Everything that is not met or not built yet is a row of `signoff/pending`, which CI prints.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and checks/guard_rings.py (KLayout) requires a closed tap ring around every device of every pair and mirror cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs `signoff run` on each configuration |
-| `make test` | builds the layouts and runs the project's own tests and checks (tcltest under Magic), ending with a line `N passed, N failed` |
+| `make test` | builds the layouts, runs the guard ring check on every pair and mirror cell, and runs the project's own tests (tcltest under Magic, pytest under `$PYTHON_EXE`), ending with a line `N passed, N failed` |
 | `.ci/run` | installs what CI needs, runs `make test`, runs `signoff run signoff/primitives.toml` whole and prints `signoff/pending` |
 
 A failing test that is kept as a known miss is named in `tests/misses` with its reason, and does not fail the run.
@@ -30,7 +34,7 @@ The project needs the machine's `signoff` command, which judges what the project
 
 ## Tools
 
-These are used where they lie on the machine and are not installed by the project: Magic 8.3, netgen (through `signoff`), ngspice, KLayout with its Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian packages `tcl`, `tcllib`, `make`, `rsync`, `time` and `bc`, and fails at once when one of the machine's tools is missing.
+These are used where they lie on the machine and are not installed by the project: Magic 8.3, netgen (through `signoff`), ngspice, KLayout with its Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian packages `tcl`, `tcllib`, `make`, `rsync`, `time` and `bc`, and pytest from PyPI into `$PYTHON_EXE`, and fails at once when one of the machine's tools is missing.
 
 ## Layout of the repository
 
