@@ -311,7 +311,7 @@ The subcircuit lists the ports in the order IN OUT CK CKB VDD VSS, without the o
 
 The bus and ring widths stop at 1 um and 2 um because wider ones would put the middle of a 20 um finger more than 15 um from the ring's cuts, which breaks the latch-up rules LU.2 and LU.3. A finger count must be even so that the dummy has exactly half of it.
 
-Figures marked "switch run" come from ``signoff sim`` on 2026-12-20 of the benches switch, switch_resistance and switch_distortion, with a configuration that holds only the three switch cells, with "rc" parasitics, and these benches. The areas come from its lvs on the same day.
+Figures marked "switch run" come from the project's configuration on 2026-12-20: the pedestal from the whole run of ``signoff run signoff/primitives.toml``, and the on-resistance and distortion from ``signoff sim signoff/primitives.toml switch_resistance`` and ``signoff sim signoff/primitives.toml switch_distortion``, because no row uses those two testbenches and the whole run leaves them out. The areas come from the lvs of the whole run. All use the cells extracted with "rc" parasitics.
 
 .. list-table:: Sizes
    :header-rows: 1
