@@ -46,7 +46,7 @@ Findings
      - A stepped ramp that holds each level for 100 ns kept switch tracking error out of ``sndr_db``. A 10/20 um CMOS switch into 2 pF at ss, -40 C with a 4.69 MHz full-scale input gave HD5 of -59 dBc at 3.3 V (SNDR about 57 dB) and HD3 of -39 dBc at 3.0 V.
      - major
      - The SNDR comes from a conversion bench that runs the extracted stage on a coherent sine (61 cycles in 128 samples) as the first stage of the pipeline model. The input switch is sized for HD3 below -70 dBc at ss_cold.
-     - Not built yet. ``conversion.sndr_db`` at five corners waits on ``mdac:*``, ``plan:primitives:sampling_switch`` and ``plan:proof:behavioural_pipeline``. The 3.0 V crossing waits on ``plan:crossings:stage``.
+     - The input switch (switch_cmos_w40, 40/100 um) reads HD3 of -82.0 dBc at ss_cold and -71.9 dBc at worst (ss_hot) into 2 pF at 4.77 MHz, extracted with "rc" (``signoff sim signoff/primitives.toml switch_distortion``, 2026-12-20). ``conversion.sndr_db`` at five corners waits on ``mdac:*`` and ``plan:proof:behavioural_pipeline``, and the 3.0 V crossing on ``plan:crossings:stage``.
    * - R2
      - With the OTA open loop in P1, a full-scale sample after 1.5 times full scale started P2 from a clipped +2.0 V and ended 3.1 mV off at 50 ns (5.7 mV from the swing limit). An integrated 3-sigma offset can swing the outputs by 0.5 V during P1.
      - major

@@ -1,8 +1,3 @@
-# Finger rows of thick-oxide devices. Gates run vertically over one
-# diffusion, and source and drain strips alternate between them. Every
-# strip is strapped in li and metal 1 down to its bus, every gate has a
-# poly contact above the row and a metal 1 stub up to its bus.
-
 namespace eval kiesel {
     variable rules {
         strip_width       410
@@ -41,9 +36,32 @@ proc kiesel::bus_reach {buses net side} {
     return [expr {$side eq "low" ? $low : $high}]
 }
 
+# Metal 2 tracks above a row of the given width (gates, nearest first) and
+# below it (strips, nearest first). Returns the buses and the outer edges
+# of the top and bottom tracks.
+proc kiesel::row_buses {width bus_width gap above below} {
+    set buses {}
+    set top [expr {$width + 900}]
+    foreach net $above {
+        dict set buses $net [list m2 $top [expr {$top + $bus_width}]]
+        set top [expr {$top + $bus_width + $gap}]
+    }
+    set bottom -600
+    foreach net $below {
+        dict set buses $net [list m2 [expr {$bottom - $bus_width}] $bottom]
+        set bottom [expr {$bottom - $bus_width - $gap}]
+    }
+    return [list $buses [expr {$top - $gap}] [expr {$bottom + $gap}]]
+}
+
 # FINGER ROW
-# gates: one net per gate; strips: one net per strip, one more than gates.
-# buses: net -> {layer ylo yhi}; m2 buses get a via, m1 bands are joined.
+# Gates run vertically over one diffusion, and source and drain strips
+# alternate between them. Every strip is strapped in li and metal 1 down
+# to its bus, every gate has a poly contact above the row and a metal 1
+# stub up to its bus.
+# Gates and strips are lists of net names, with one more strip than gates.
+# Buses map a net to {layer ylo yhi}. Metal 2 buses get a via from the
+# stub, and metal 1 bands are simply overlapped.
 proc kiesel::finger_row {type length width gates strips buses} {
     if {[llength $strips] != [llength $gates] + 1} {
         error "kiesel: [llength $gates] gates need [expr {[llength $gates] + 1}] strips"

@@ -74,23 +74,13 @@ proc kiesel::differential_pair {parameters} {
     set strips [concat [list $end_left] $strips [list $end_right]]
 
     # bus tracks, sources nearest the row
-    set buses {}
-    set top [expr {$w + 900}]
-    foreach net {GA GB} {
-        dict set buses $net [list m2 $top [expr {$top + $bus_width}]]
-        set top [expr {$top + $bus_width + $bus_gap}]
-    }
-    set bottom -600
-    foreach net {S DA DB} {
-        dict set buses $net [list m2 [expr {$bottom - $bus_width}] $bottom]
-        set bottom [expr {$bottom - $bus_width - $bus_gap}]
-    }
+    lassign [row_buses $w $bus_width $bus_gap {GA GB} {S DA DB}] buses top bottom
     set pitch [expr {$l + [rule strip_width]}]
     set end [expr {[llength $gates] * $pitch + [rule strip_width]}]
     set inner [list -$ring_clearance \
-        [expr {$bottom + $bus_gap - $ring_clearance}] \
+        [expr {$bottom - $ring_clearance}] \
         [expr {$end + $ring_clearance}] \
-        [expr {$top - $bus_gap + $ring_clearance}]]
+        [expr {$top + $ring_clearance}]]
     set ring_top [lindex $inner 3]
     dict set buses $ring_net [list m1 $ring_top [expr {$ring_top + $ring_width}]]
 

@@ -1,5 +1,3 @@
-# All coordinates are whole nanometres on the 5 nm grid.
-
 namespace eval kiesel {
     variable port_count 0
     variable offset {0 0}
@@ -25,6 +23,7 @@ proc kiesel::place {x1 y1 x2 y2} {
     box [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $dy}]]
 }
 
+# coordinates are whole nanometres on the 5 nm grid
 proc kiesel::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }

@@ -1,6 +1,3 @@
-# Subcircuits are written from the parameters, never read back from the
-# drawing, so that LVS compares two independent descriptions.
-
 namespace eval kiesel {}
 
 proc kiesel::device_model {type} {
@@ -14,6 +11,8 @@ proc kiesel::mos_line {name drain gate source body type width_nm length_nm} {
     return "X$name $drain $gate $source $body [device_model $type] W=$width L=$length"
 }
 
+# Subcircuits are written from the parameters, never read back from the
+# drawing, so that LVS compares two independent descriptions.
 proc kiesel::write_subckt {folder name ports lines} {
     file mkdir $folder
     set path [file join $folder $name.spice]

@@ -1,6 +1,3 @@
-# Parameter schemas are lists of {key kind default limits}. A default of
-# {} marks a required key. Lengths are given in um and returned in nm.
-
 namespace eval kiesel {}
 
 proc kiesel::fail {owner message} {
@@ -109,6 +106,8 @@ proc kiesel::check_value {owner key kind value limits} {
 }
 
 # RESOLVE
+# Parameter schemas are lists of {key kind default limits}. A default of
+# {} marks a required key. Lengths are given in um and returned in nm.
 proc kiesel::resolve {owner schema given} {
     if {[llength $given] % 2 != 0} {
         fail $owner "parameters '$given' are not key and value pairs"

@@ -1,6 +1,6 @@
-# Buses wider than 1 um or a ring wider than 2 um would put the middle of a
-# 20 um finger more than 15 um from the ring's cuts (latch-up rules LU.2, LU.3).
 namespace eval kiesel {
+    # Buses wider than 1 um or a ring wider than 2 um would put the middle of a
+    # 20 um finger more than 15 um from the ring's cuts (latch-up rules LU.2, LU.3).
     variable sampling_switch_schema {
         {name        name    {}       {}}
         {form        choice  cmos     {cmos nmos pmos}}
@@ -110,17 +110,7 @@ proc kiesel::sampling_switch {parameters} {
     }
 
     # bus tracks, clocks above the rows and OUT nearest below
-    set buses {}
-    set top [expr {$w + 900}]
-    foreach net {CK CKB} {
-        dict set buses $net [list m2 $top [expr {$top + $bus_width}]]
-        set top [expr {$top + $bus_width + $switch_bus_gap}]
-    }
-    set bottom -600
-    foreach net {OUT IN} {
-        dict set buses $net [list m2 [expr {$bottom - $bus_width}] $bottom]
-        set bottom [expr {$bottom - $bus_width - $switch_bus_gap}]
-    }
+    set buses [lindex [row_buses $w $bus_width $switch_bus_gap {CK CKB} {OUT IN}] 0]
 
     # the PMOS row is drawn first and moved right of the NMOS ring
     new_cell $name
