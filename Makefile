@@ -33,6 +33,7 @@ check-rings: layouts
 	others=$$(ls build/gds/mirror_*.gds build/gds/switch_*.gds 2>/dev/null); \
 	if [ -z "$$pairs" ]; then echo "check-rings: no pair_*.gds in build/gds, run make layouts" >&2; exit 1; fi; \
 	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py $$pairs $$others
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py --rings build/gds/ring_*.gds
 
 # SIZING
 .PHONY: sizing

@@ -81,12 +81,28 @@ def check_cell(layout, cell):
         gates.count(), guarding.count(), place(guarding.bbox(), dbu))
 
 
-def check_file(path, patterns):
+# LONE RING
+# a ring cell holds no gate, so its tap must be one piece around one hole
+def check_ring(layout, cell):
+    tap = layer_region(layout, cell, TAP)
+    tap.min_coherence = True
+    tap.merge()
+    if tap.is_empty():
+        return False, "no tap"
+    holes = tap.holes()
+    if tap.count() != 1 or holes.count() != 1:
+        return False, "tap in {} pieces around {} holes within {}, expected one closed ring".format(
+            tap.count(), holes.count(), place(tap.bbox(), layout.dbu))
+    return True, "one closed tap ring, hole {}".format(place(holes.bbox(), layout.dbu))
+
+
+def check_file(path, patterns, rings=False):
     layout = read_layout(path)
     cells = device_cells(layout, patterns)
     if not cells:
         raise CheckError("no cell named {} in {}".format(" or ".join(patterns), path))
-    return [(cell.name,) + check_cell(layout, cell) for cell in cells]
+    check = check_ring if rings else check_cell
+    return [(cell.name,) + check(layout, cell) for cell in cells]
 
 
 def main(arguments):
@@ -94,14 +110,16 @@ def main(arguments):
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--cell", action="append", metavar="PATTERN",
                         help="glob for device cells, repeatable (default: pair_* and mirror_*)")
+    parser.add_argument("--rings", action="store_true",
+                        help="the cells are lone guard rings (default pattern ring_*)")
     options = parser.parse_args(arguments)
-    patterns = options.cell or DEVICE_CELLS
+    patterns = options.cell or (["ring_*"] if options.rings else DEVICE_CELLS)
 
     checked = 0
     failed = 0
     for path in options.files:
         try:
-            results = check_file(path, patterns)
+            results = check_file(path, patterns, options.rings)
         except Exception as error:
             print("FAIL {}: {}".format(path, error))
             failed += 1

@@ -81,7 +81,9 @@ A tap ring around a given inner box, drawn in tap diffusion, li and metal 1 alon
      - 1.0, 0.68
      - 1683.0
 
-The areas are signoff's figures CELL.area_um2 from the whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20. All six rings pass drc and pex there. signoff's lvs refuses them because their schematic holds no device, so that item is open on a tool row of signoff/pending, and checks/ring_nets.tcl stands in for it in ``make test``: it extracts each ring with Magic and requires one net, carrying the port of the schematic, and no device.
+The areas are signoff's figures CELL.area_um2 from the whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20. All six rings pass drc and pex there. signoff's lvs refuses them because their schematic holds no device, so that item is open on a tool row of signoff/pending, and two own checks stand in for it in ``make test``. checks/ring_nets.tcl extracts each ring with Magic and requires one net, carrying the port of the schematic, and no device. A break in a p ring does not show there, because both pieces still tie to the substrate, so checks/guard_rings.py with ``--rings`` (KLayout) also requires the tap of each ring cell to be one piece around one hole.
+
+Every pair, mirror and switch cell is checked by checks/guard_rings.py in ``make check-rings``, which is part of ``make test``: every gate (poly over diffusion) must lie inside the hole of a closed tap ring of its cell, where tap that touches only at a corner counts as open. The fault guard_ring_segment (tests/faults/guard_ring_segment.patch) leaves out the right side of the tap of every ring that ``draw_guard_ring`` draws. signoff plants it in a copy, rebuilds the layouts and runs ``make check-rings``, which must fail with "no closed tap ring".
 
 differential_pair
 -----------------

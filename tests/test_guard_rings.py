@@ -123,3 +123,43 @@ def test_built_pair_passes(path):
     status, output = run_check(path)
     assert status == 0, output
     assert output.startswith("PASS pair_"), output
+
+
+# LONE RINGS
+def test_lone_closed_ring_passes(tmp_path):
+    path = write_case(tmp_path, "lone", ring(0, 0, 4000, 4000), cell="ring_case")
+    status, output = run_check("--rings", path)
+    assert status == 0, output
+    assert output.startswith("PASS ring_case")
+
+
+def test_lone_ring_with_one_grid_step_gap_fails(tmp_path):
+    path = write_case(tmp_path, "lone_gap", ring(0, 0, 4000, 4000, gap=GRID), cell="ring_case")
+    status, output = run_check("--rings", path)
+    assert status != 0
+    assert "tap in 1 pieces around 0 holes" in output
+
+
+def test_two_lone_rings_fail(tmp_path):
+    shapes = ring(0, 0, 4000, 4000) + ring(10000, 0, 14000, 4000)
+    status, output = run_check("--rings", write_case(tmp_path, "two", shapes, cell="ring_case"))
+    assert status != 0
+    assert "tap in 2 pieces around 2 holes" in output
+
+
+def test_lone_ring_without_tap_fails(tmp_path):
+    status, output = run_check("--rings", write_case(tmp_path, "bare", gate(0, 0), cell="ring_case"))
+    assert status != 0
+    assert "no tap" in output
+
+
+def built_rings():
+    return sorted(glob.glob(os.path.join(BUILT, "ring_*.gds")))
+
+
+@pytest.mark.parametrize("path", built_rings() or ["(none built)"], ids=os.path.basename)
+def test_built_ring_is_closed(path):
+    assert os.path.isfile(path), "no ring_*.gds in build/gds: run make layouts"
+    status, output = run_check("--rings", path)
+    assert status == 0, output
+    assert output.startswith("PASS ring_"), output

@@ -16,7 +16,7 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `sampling_switch` | switch_* | see doc/primitives.rst |
 | logic family | | not drawn yet |
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and checks/guard_rings.py (KLayout) requires a closed tap ring around every device of every pair and mirror cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror and switch cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
