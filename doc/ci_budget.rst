@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine with 2 cores. Every bench, corner, sa
 Measured
 --------
 
-The figures come from ``.ci/run`` on a clean clone with an empty HOME, on this machine with 8 cores. ``.ci/run`` prints the same table at its end (wall and processor seconds of each step, from ``/usr/bin/time``). The install step (apt) is not timed.
+The figures come from ``.ci/run`` on a clean clone with an empty HOME, on this machine with 8 cores. ``.ci/run`` prints the same table at its end (wall and processor seconds of each step, from ``/usr/bin/time``). The install step (apt and pip) is not timed by ``.ci/run``. For the second landing we also timed the whole of ``.ci/run`` with ``/usr/bin/time``, which includes it.
 
 .. list-table:: Landing of issue 2 (guard ring and differential pair), 2026-12-20
    :header-rows: 1
@@ -43,3 +43,39 @@ The figures come from ``.ci/run`` on a clean clone with an empty HOME, on this m
      - 0.44
 
 The projection assumes that signoff keeps both cores busy. A step that runs on one core takes its processor time as wall time, which for every step above is still far inside the limit.
+
+.. list-table:: Landing of issues 3, 4 and 5 (all six primitives, ring check, sizing), 2026-12-20
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (27 cells)
+     - 5
+     - 4.6
+     - 4.6
+     - 0.08
+     - 0.08
+   * - Unit tests and own checks (ring checks, 481 tcltest and 25 pytest cases, sizing)
+     - 5
+     - 33.7
+     - 40.4
+     - 0.67
+     - 0.56
+   * - signoff primitives (27 cells, 5 rows at 5 corners, 1 fault)
+     - 20
+     - 29.8
+     - 169.4
+     - 2.82
+     - 1.41
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 75.2
+     - 221.3
+     - 3.69
+     - 2.0
+
+The test step runs mostly in one Magic process, so on 2 cores its wall time stays near its processor time. signoff's two command-only benches (switch_resistance and switch_distortion) are not run by ``signoff run``, because no row uses them. switch_distortion costs about 8.6 core-minutes at five corners when it is run by hand with ``signoff sim``.
