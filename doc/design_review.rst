@@ -91,7 +91,7 @@ Findings
      - The 3.6 V end of the supply range is never simulated. Every crossing with a stated supply is at 3.0 V and every locked corner at 3.3 V, yet the ff drain-to-well current (0.4 % to 5 % over 0.8 V of source-drain voltage) grows about 2.6 times for 0.3 V. With own wells the upper branch is as low as 3.4 Mohm at ff, and 72 dB at 1.6 mS needs 2.5 Mohm for both branches in parallel.
      - not stated
      - The crossings now list ff at 3.6 V, at -40 C and 125 C, with the loop-gain bench (gain at the swing ends), the residue bench and the conversion bench.
-     - Not built yet. Held by ``plan:crossings:stage``. Only a reading of the plan and the specification stands behind the case, and nothing was simulated for it.
+     - Not built yet. Held by ``plan:crossings:stage``. The OTA does not exist yet, so we ran only the shortest probe at hand: the mirror testbench on the three PMOS mirror primitives (cascodes in own wells) at ff_hot and ff_cold, with the output walked to 2.5 V below VDD, the source-drain voltage that a PMOS cascode of the OTA would see at 3.6 V with its output at 1.1 V (``signoff sim`` on a copy of the testbench with the wider walk, 2026-12-20, not committed). The worst error was +0.42 % (mirror_p_three, ff_hot), against -0.37 % over the specified range, and the same at 3.3 V and 3.6 V. This says nothing yet about the OTA's gain at the swing ends.
 
 Budgets that held
 -----------------
