@@ -85,24 +85,6 @@ proc kiesel::pair_row_strips {order source_of drain_of} {
     return $strips
 }
 
-# Local buses under a row, nearest first; returns net -> {m2 low high}
-proc kiesel::bus_stack {nets top width} {
-    set buses {}
-    foreach net $nets {
-        dict set buses $net [list m2 [expr {$top - $width}] $top]
-        set top [expr {$top - $width - [mirror_rule bus_gap]}]
-    }
-    return $buses
-}
-
-proc kiesel::bus_bottom {buses} {
-    set low 0
-    dict for {net bus} $buses {
-        set low [expr {min($low, [lindex $bus 1])}]
-    }
-    return $low
-}
-
 proc kiesel::via_stack {x y layers} {
     foreach layer $layers {
         set half [dict get {via1 130 via2 140} $layer]
@@ -170,13 +152,9 @@ proc kiesel::current_mirror {parameters} {
     set strips [pair_row_strips $order $sources $middles]
     set strips [concat [list $rail] $strips [list $rail]]
     set gates [lrepeat [expr {[llength $order] + 2}] REF]
-    set buses [bus_stack [concat [list $rail] $middles] -600 $bus_width]
-    set gate_low [expr {$w + 900}]
-    dict set buses REF [list m2 $gate_low [expr {$gate_low + $bus_width}]]
+    lassign [row_buses $w $bus_width [mirror_rule bus_gap] {REF} [concat [list $rail] $middles]] buses bottom_top bottom
     set row [finger_row $type $l $w $gates $strips $buses]
     set row_end [dict get $row end]
-    set bottom [bus_bottom $buses]
-    set bottom_top [expr {$gate_low + $bus_width}]
     set netlist_name [dict create REF_DRAIN REF]
     for {set index 1} {$index <= [llength $order]} {incr index} {
         set left [lindex $strips $index]
@@ -198,7 +176,6 @@ proc kiesel::current_mirror {parameters} {
     # joins its middle net to the bottom row's bus.
     if {$cascode eq "on"} {
         set base [expr {$bottom_top + 2 * ($clearance + $ring_width) + [mirror_rule well_gap]}]
-        set local_top -600
         set x 0
         foreach device [range $devices] {
             set count [lindex $fingers $device]
@@ -210,11 +187,9 @@ proc kiesel::current_mirror {parameters} {
             }
             lappend island_strips $middle
             set island_gates [lrepeat [expr {$count + 2}] BIAS]
-            set local [bus_stack [list $middle $drain] $local_top $bus_width]
-            set local_bottom [bus_bottom $local]
+            lassign [row_buses $w $bus_width [mirror_rule bus_gap] {BIAS} [list $middle $drain]] local island_top local_bottom
             set base_y [expr {$base - $local_bottom + $clearance}]
-            set bias_low [expr {$base_y + $w + 900}]
-            dict set local BIAS [list m2 [expr {$w + 900}] [expr {$w + 900 + $bus_width}]]
+            set bias_low [expr {$base_y + $island_top - $bus_width}]
             set island [shifted $x $base_y {finger_row $type $cascode_l $w $island_gates $island_strips $local}]
             set island_end [dict get $island end]
             set body [expr {$cascode_body eq "own" ? $middle : $rail}]

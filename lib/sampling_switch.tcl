@@ -63,14 +63,6 @@ proc kiesel::switch_row {type fingers w l buses ring_width ring_pitch} {
     return [dict create end $end inner $inner outer $outer ring_net $ring_net]
 }
 
-# Everything painted so far is moved right by the given distance
-proc kiesel::shift_right {distance} {
-    box -100000um -100000um 100000um 100000um
-    select area
-    move e [um $distance]
-    select clear
-}
-
 # SAMPLING SWITCH CELL
 proc kiesel::sampling_switch {parameters} {
     variable sampling_switch_schema
@@ -112,28 +104,27 @@ proc kiesel::sampling_switch {parameters} {
     # bus tracks, clocks above the rows and OUT nearest below
     set buses [lindex [row_buses $w $bus_width $switch_bus_gap {CK CKB} {OUT IN}] 0]
 
-    # the PMOS row is drawn first and moved right of the NMOS ring
+    # the PMOS row sits right of the NMOS ring, its well a gap away
     new_cell $name
     set rows {}
-    if {"p" in $devices} {
-        dict set rows p [switch_row p $p_fingers $w $l $buses $ring_width $ring_pitch]
-        dict set rows p start 0
-    }
-    if {"n" in $devices && "p" in $devices} {
-        # right edge of the NMOS ring, from the row it will get
-        set n_end [expr {$fingers * 3 / 2 * ($l + [rule strip_width]) + [rule strip_width]}]
-        set n_outer [expr {$n_end + $switch_ring_clearance + $ring_width}]
-        set shift [expr {$n_outer + $switch_well_gap - [lindex [dict get $rows p outer] 0]}]
-        shift_right $shift
-        foreach key {inner outer} {
-            lassign [dict get $rows p $key] x1 y1 x2 y2
-            dict set rows p $key [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
-        }
-        dict set rows p start $shift
-    }
+    set shift 0
     if {"n" in $devices} {
         dict set rows n [switch_row n $fingers $w $l $buses $ring_width $ring_pitch]
         dict set rows n start 0
+        set shift [expr {[lindex [dict get $rows n outer] 2] + $switch_well_gap}]
+    }
+    if {"p" in $devices} {
+        variable well_enclosure
+        if {$shift > 0} {
+            set shift [expr {$shift + $switch_ring_clearance + $ring_width + $well_enclosure}]
+        }
+        set row [shifted $shift 0 {switch_row p $p_fingers $w $l $buses $ring_width $ring_pitch}]
+        foreach key {inner outer} {
+            lassign [dict get $row $key] x1 y1 x2 y2
+            dict set row $key [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+        }
+        dict set row start $shift
+        dict set rows p $row
     }
 
     # buses through both rings
