@@ -1,9 +1,19 @@
 * capacitor ratio, every bank of every array against its first bank
 * One instance per bank: the bank's bottom net is driven with 1 V AC, every
 * other net sits at AC ground, and the current into the bank's top net gives
-* the capacitance between its own plates, coupling included.
+* the capacitance between its own plates, coupling included. One kit unit of
+* each drawn size is measured the same way. Wiring can only add to a bank,
+* so a bank below its unit count times the kit unit has lost an element.
 
 
+
+* KIT UNITS
+XU4 tu4 bu4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+VU4T tu4 0 0
+VU4B bu4 0 0 ac 1
+XU8 tu8 bu8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+VU8T tu8 0 0
+VU8B bu8 0 0 ac 1
 
 * CAP_PAIR_SMALL
 X11 t11 b11 0 0 cap_pair_small
@@ -46,6 +56,8 @@ ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 
 * BANK CAPACITANCE IN FF
+let unit4 = 1e15 * abs(imag(i(vu4t))) / omega
+let unit8 = 1e15 * abs(imag(i(vu8t))) / omega
 let c11 = 1e15 * abs(imag(i(v11t))) / omega
 let c12 = 1e15 * abs(imag(i(v12t))) / omega
 let c21 = 1e15 * abs(imag(i(v21t))) / omega
@@ -66,6 +78,29 @@ let e32 = 100 * ((c32 / 8) / (c31 / 8) - 1)
 let e33 = 100 * ((c33 / 8) / (c31 / 8) - 1)
 let e34 = 100 * ((c34 / 8) / (c31 / 8) - 1)
 
+* EACH BANK OVER ITS KIT UNITS
+let x11 = 100 * (c11 / (4 * unit4) - 1)
+let x12 = 100 * (c12 / (4 * unit4) - 1)
+let x21 = 100 * (c21 / (2 * unit8) - 1)
+let x22 = 100 * (c22 / (4 * unit8) - 1)
+let x23 = 100 * (c23 / (8 * unit8) - 1)
+let x24 = 100 * (c24 / (16 * unit8) - 1)
+let x31 = 100 * (c31 / (8 * unit8) - 1)
+let x32 = 100 * (c32 / (8 * unit8) - 1)
+let x33 = 100 * (c33 / (8 * unit8) - 1)
+let x34 = 100 * (c34 / (8 * unit8) - 1)
+
+echo "kit unit 4 um $&unit4 fF, 8 um $&unit8 fF"
+echo "bank_excess_pct = $&x11"
+echo "bank_excess_pct = $&x12"
+echo "bank_excess_pct = $&x21"
+echo "bank_excess_pct = $&x22"
+echo "bank_excess_pct = $&x23"
+echo "bank_excess_pct = $&x24"
+echo "bank_excess_pct = $&x31"
+echo "bank_excess_pct = $&x32"
+echo "bank_excess_pct = $&x33"
+echo "bank_excess_pct = $&x34"
 echo "cell cap_pair_small bank A units 4 capacitance $&c11 fF"
 echo "ratio_error_pct = $&e12"
 echo "cell cap_pair_small bank B units 4 capacitance $&c12 fF"

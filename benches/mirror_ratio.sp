@@ -3,7 +3,9 @@
 * sits 0.4 V inside the reference node, which keeps the bottom devices
 * at about 0.4 V of drain-source voltage. One source walks every output
 * across its range at once: 0.8 V to 2.5 V for NMOS, 2.2 V to 0.8 V below
-* VDD for PMOS. Each output's current is read by its own 0 V source.
+* VDD for PMOS. Each output's current and the current into REF are read by
+* their own 0 V sources, and each output is taken against the reference
+* current read there, so a reference that is lost reads as such.
 
 .param vsupply = {vdd}
 
@@ -14,21 +16,24 @@ BP outp 0 V = v(vdd) - 2.2 + 1.4 * v(walk)
 
 * MIRROR_N_FOLD
 X1 ref1 bias1 o11 o12 0 mirror_n_fold
-I1 vdd ref1 0.00034
+I1 vdd sense1 0.00034
+VR1 sense1 ref1 0
 B1 bias1 0 V = v(ref1) + 0.4
 V11 outn o11 0
 V12 outn o12 0
 
 * MIRROR_N_SMALL
 X2 ref2 bias2 o21 o22 0 mirror_n_small
-I2 vdd ref2 2e-05
+I2 vdd sense2 2e-05
+VR2 sense2 ref2 0
 B2 bias2 0 V = v(ref2) + 0.4
 V21 outn o21 0
 V22 outn o22 0
 
 * MIRROR_N_THREE
 X3 ref3 bias3 o31 o32 o33 0 mirror_n_three
-I3 vdd ref3 1e-05
+I3 vdd sense3 1e-05
+VR3 sense3 ref3 0
 B3 bias3 0 V = v(ref3) + 0.4
 V31 outn o31 0
 V32 outn o32 0
@@ -36,21 +41,24 @@ V33 outn o33 0
 
 * MIRROR_P_FOLD
 X4 ref4 bias4 o41 o42 vdd mirror_p_fold
-I4 ref4 0 0.0001
+I4 sense4 0 0.0001
+VR4 ref4 sense4 0
 B4 bias4 0 V = v(ref4) - 0.4
 V41 o41 outp 0
 V42 o42 outp 0
 
 * MIRROR_P_SMALL
 X5 ref5 bias5 o51 o52 vdd mirror_p_small
-I5 ref5 0 2e-05
+I5 sense5 0 2e-05
+VR5 ref5 sense5 0
 B5 bias5 0 V = v(ref5) - 0.4
 V51 o51 outp 0
 V52 o52 outp 0
 
 * MIRROR_P_THREE
 X6 ref6 bias6 o61 o62 o63 vdd mirror_p_three
-I6 ref6 0 1e-05
+I6 sense6 0 1e-05
+VR6 ref6 sense6 0
 B6 bias6 0 V = v(ref6) - 0.4
 V61 o61 outp 0
 V62 o62 outp 0
@@ -59,8 +67,58 @@ V63 o63 outp 0
 .control
 dc VSWEEP 0 1 0.02
 
+* REFERENCE CURRENT OF EACH MIRROR, SIGN KEPT
+let error = 100 * (i(vr1) / 0.00034 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr1)[0]
+echo "cell mirror_n_fold reference 0.00034 A read $&read A"
+let error = 100 * (i(vr2) / 2e-05 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr2)[0]
+echo "cell mirror_n_small reference 2e-05 A read $&read A"
+let error = 100 * (i(vr3) / 1e-05 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr3)[0]
+echo "cell mirror_n_three reference 1e-05 A read $&read A"
+let error = 100 * (i(vr4) / 0.0001 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr4)[0]
+echo "cell mirror_p_fold reference 0.0001 A read $&read A"
+let error = 100 * (i(vr5) / 2e-05 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr5)[0]
+echo "cell mirror_p_small reference 2e-05 A read $&read A"
+let error = 100 * (i(vr6) / 1e-05 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr6)[0]
+echo "cell mirror_p_three reference 1e-05 A read $&read A"
+
 * WORST ERROR OF EACH OUTPUT, SIGN KEPT
-let error = 100 * (i(v11) / (1 * 0.00034) - 1)
+let error = 100 * (i(v11) / (1 * i(vr1)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -69,7 +127,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_fold output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v12) / (1 * 0.00034) - 1)
+let error = 100 * (i(v12) / (1 * i(vr1)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -78,7 +136,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_fold output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v21) / (1 * 2e-05) - 1)
+let error = 100 * (i(v21) / (1 * i(vr2)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -87,7 +145,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_small output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v22) / (2 * 2e-05) - 1)
+let error = 100 * (i(v22) / (2 * i(vr2)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -96,7 +154,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_small output OUT2 ratio 2 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v31) / (1 * 1e-05) - 1)
+let error = 100 * (i(v31) / (1 * i(vr3)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -105,7 +163,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_three output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v32) / (1 * 1e-05) - 1)
+let error = 100 * (i(v32) / (1 * i(vr3)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -114,7 +172,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_three output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v33) / (1 * 1e-05) - 1)
+let error = 100 * (i(v33) / (1 * i(vr3)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -123,7 +181,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_three output OUT3 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v41) / (1 * 0.0001) - 1)
+let error = 100 * (i(v41) / (1 * i(vr4)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -132,7 +190,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_fold output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v42) / (1 * 0.0001) - 1)
+let error = 100 * (i(v42) / (1 * i(vr4)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -141,7 +199,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_fold output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v51) / (1 * 2e-05) - 1)
+let error = 100 * (i(v51) / (1 * i(vr5)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -150,7 +208,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_small output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v52) / (2 * 2e-05) - 1)
+let error = 100 * (i(v52) / (2 * i(vr5)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -159,7 +217,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_small output OUT2 ratio 2 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v61) / (1 * 1e-05) - 1)
+let error = 100 * (i(v61) / (1 * i(vr6)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -168,7 +226,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_three output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v62) / (1 * 1e-05) - 1)
+let error = 100 * (i(v62) / (1 * i(vr6)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high
@@ -177,7 +235,7 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_three output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
-let error = 100 * (i(v63) / (1 * 1e-05) - 1)
+let error = 100 * (i(v63) / (1 * i(vr6)) - 1)
 let high = vecmax(error)
 let low = vecmin(error)
 let worst = high

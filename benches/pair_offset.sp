@@ -2,6 +2,8 @@
 * Each pair runs at its rated tail current, so each device carries half of it.
 * Equal ideal resistor loads drop 0.8 V at balance. The loop moves GA until
 * both drains sit at the same voltage, and V(GA) - V(GB) is the offset.
+* The loads must also carry the whole tail current, which a pair that has
+* lost a device or a tail that has lost its value fails.
 
 .param vsupply = {vdd}
 .param cm_n = 1.65
@@ -66,6 +68,20 @@ foreach cell pair_n_w8 pair_n_w40 pair_n_w200 pair_p_w8 pair_p_w40 pair_p_w200
   let balance = 1000 * (v(da$&index) - v(db$&index))
   echo "offset_mv = $&offset"
   echo "cell $cell offset $&offset mV, drains apart $&balance mV"
+  let index = index + 1
+end
+
+* TAIL CURRENT THROUGH THE LOADS
+let load1 = (2 * v(vdd) - v(da1) - v(db1)) / (@r1a[resistance]) / 40e-6
+let load2 = (2 * v(vdd) - v(da2) - v(db2)) / (@r2a[resistance]) / 100e-6
+let load3 = (2 * v(vdd) - v(da3) - v(db3)) / (@r3a[resistance]) / 340e-6
+let load4 = (v(da4) + v(db4)) / (@r4a[resistance]) / 40e-6
+let load5 = (v(da5) + v(db5)) / (@r5a[resistance]) / 100e-6
+let load6 = (v(da6) + v(db6)) / (@r6a[resistance]) / 340e-6
+let index = 1
+foreach cell pair_n_w8 pair_n_w40 pair_n_w200 pair_p_w8 pair_p_w40 pair_p_w200
+  let error = 100 * (load$&index - 1)
+  echo "tail_error_pct = $&error"
   let index = index + 1
 end
 .endc

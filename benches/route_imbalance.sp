@@ -2,6 +2,10 @@
 * One instance per leg: both ends of the leg are driven with 1 V AC, every
 * other net of the cell sits at AC ground, and the source current gives the
 * leg's capacitance to everything around it. Ports are P1 P2 N1 N2 VSS.
+* Each leg must also lie between two hand bounds per micron of its wire,
+* from Magic's extraction rules for a 0.5 um wire between neighbours 0.5 um
+* away over the plane: area and sidewall alone, and those with the whole
+* free fringe of both edges. The figure is the share of that fringe it keeps.
 
 * ROUTE_SHORT
 X11 p11 p11 0 0 0 route_short
@@ -38,14 +42,39 @@ let e1 = 100 * (c11 - c12) / ((c11 + c12) / 2)
 let e2 = 100 * (c21 - c22) / ((c21 + c22) / 2)
 let e3 = 100 * (c31 - c32) / ((c31 + c32) / 2)
 
+* HAND BOUNDS IN AF/UM
+let m2_low = 0.5 * 133.86 + 2 * 50 / (0.5 + 0.3)
+let m2_span = 2 * 67.05
+let m3_low = 0.5 * 86.19 + 2 * 74 / (0.5 + 0.4)
+let m3_span = 2 * 69.85
+
+* WIRE PER LEG IN UM, LINK EXCLUDED
+let wire_short = 20 - 0.14
+let wire_long = 250 - 0.14
+let wire_m3 = 150 - 0.14
+
+* FRINGE SHARE OF EACH LEG
+let s11 = (1000 * c11 / wire_short - m2_low) / m2_span
+let s12 = (1000 * c12 / wire_short - m2_low) / m2_span
+let s21 = (1000 * c21 / wire_long - m2_low) / m2_span
+let s22 = (1000 * c22 / wire_long - m2_low) / m2_span
+let s31 = (1000 * c31 / wire_m3 - m3_low) / m3_span
+let s32 = (1000 * c32 / wire_m3 - m3_low) / m3_span
+
 echo "cell route_short leg P capacitance $&c11 fF"
+echo "leg_fringe_share = $&s11"
 echo "cell route_short leg N capacitance $&c12 fF"
+echo "leg_fringe_share = $&s12"
 echo "imbalance_pct = $&e1"
 echo "cell route_long leg P capacitance $&c21 fF"
+echo "leg_fringe_share = $&s21"
 echo "cell route_long leg N capacitance $&c22 fF"
+echo "leg_fringe_share = $&s22"
 echo "imbalance_pct = $&e2"
 echo "cell route_m3 leg P capacitance $&c31 fF"
+echo "leg_fringe_share = $&s31"
 echo "cell route_m3 leg N capacitance $&c32 fF"
+echo "leg_fringe_share = $&s32"
 echo "imbalance_pct = $&e3"
 .endc
 .end

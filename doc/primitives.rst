@@ -962,3 +962,44 @@ benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's ref
      - -0.373
 
 The ff_cold and ff_hot columns of the PMOS cells are the test of finding O1. We also drew a copy of mirror_p_small with cascode_body common (all cascodes and the bottom row in one n-well on VDD) and ran the same testbench on it at three corners with ``signoff sim`` on 2026-12-20, outside the configuration. It read +0.54 % at ff_hot, -0.15 % at ff_cold and -0.30 % at tt, against -0.31 %, -0.08 % and -0.14 % with own wells. The ff_hot error grows and changes sign with the well on VDD, as O1 describes, but in this testbench it stays far below the +6.2 % that the review reports for a 1:1 mirror at ff_hot, so we have not reproduced that figure.
+
+Testbench self-checks
+---------------------
+
+ngspice drops a capacitor or resistor line that it can't read with only a warning, and takes a source without a value as 0 A with only a note. In both cases it exits 0 and the rest of the netlist still gives figures. Our testbenches therefore check their own input in two ways.
+
+- Every testbench of signoff/primitives.toml has ``benches/dropped_lines.py`` as its post script. It reads the run's log and exits non-zero when ngspice reports a line that it dropped or set to zero (an invalid instance line, a source with no value, an illegal continuation line, an unreadable instance name or a repeated subcircuit), which voids the run. signoff already voids a run on the first of these warnings, but not on a source with no value, and the tests run the testbenches outside signoff.
+- Every testbench also measures what it expects to find and prints it as a figure held by an own row of the configuration.
+
+.. list-table:: Own rows, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - What it catches
+     - Least, greatest
+   * - pair_tail
+     - ``pair.tail_error_pct``, current through both loads against the tail
+     - -0.1 % to 0.1 %
+     - a tail source that lost its value (the pair is off and its offset reads zero), or drain current that leaves by another path
+     - 0.00004 %, 0.00077 %
+   * - capacitor_bank
+     - ``capacitors.bank_excess_pct``, each bank over its unit count times one kit unit of the same size, measured in the same run
+     - 0 % to 10 %
+     - a lost unit or coupling line, because wiring can only add to a bank
+     - 4.52 %, 5.13 %
+   * - mirror_reference
+     - ``mirror.reference_error_pct``, current into REF against the rated reference
+     - -0.1 % to 0.1 %
+     - a reference source that lost its value. The outputs are now taken against this current, not against the rated one
+     - 0 %, 0 %
+   * - route_leg
+     - ``route.leg_fringe_share``, each leg's capacitance per micron between the hand bounds of the route's hand check, as the share of the free fringe it keeps
+     - 0 to 1
+     - a leg that lost a segment, its plane or its shields
+     - 0.448, 0.622
+
+The kit units of capacitor_bank are two cap_mim_m3_1 devices of 4 um and 8 um in the testbench itself, which signoff notes as kit devices that are in no layout. With the kit's C = Ca (w + dw)(l + dw) and no mismatch, 8 units of 8 um hold 8 x 2.0 x 8.15^2 = 1062.76 fF, and CFP of cap_stage holds 1110.81 fF in the same run, 4.52 % more, as printed. The route bounds use Magic's coefficients for a 0.5 um wire with neighbours 0.5 um away on both sides over its plane: 191.93 aF/um without fringe and 326.03 aF/um with it on metal 2, 207.54 aF/um and 347.24 aF/um on metal 3. route_short keeps 0.622 of the fringe, the 62 % of the hand check above.
+
+The tests run each testbench on stand-in netlists in tests/cases with the same post script. The three garbled cases that used to be listed misses (a capacitor and a route line without a node or value, and a mirror output source without a value) now fail their testbench. Without the post script the garbled capacitor case still fails capacitor_bank (C4 reads -0.05 %), but the garbled route and mirror cases do not fail any figure, because the lines they lose are smaller than any bound we can hold. The tests also hold a case just past each own row, and a reference or tail source without a value.

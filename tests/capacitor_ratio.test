@@ -6,14 +6,22 @@ source [file join $::env(KIESEL_ROOT) tests deck_cases.tcl]
 namespace eval ratio_test {
     variable banks {pair_small:B binary:C2 binary:C4 binary:C8 stage:CFP stage:CSN stage:CFN}
     variable capacitances {}
+    variable excess {}
 }
 
 # DECK RUN
-# Seven ratios, and the capacitance of every bank as the bench prints it
-proc ratio_test::run {case} {
+# Seven ratios, the capacitance of every bank as the bench prints it, and
+# every bank against its kit units, with a 100 fF stand-in for the kit unit
+proc ratio_test::run {case args} {
     variable capacitances
+    variable excess
     set capacitances {}
-    lassign [deck_cases::run capacitor_ratio $case ratio_error_pct 7] values output
+    set options [dict merge {-include capacitor_ratio_kit_unit.spice} $args]
+    lassign [deck_cases::run capacitor_ratio $case ratio_error_pct 7 {*}$options] values output
+    set excess [deck_cases::figure $output bank_excess_pct]
+    if {[llength $excess] != 10} {
+        error "capacitor_ratio: $case printed [llength $excess] bank_excess_pct values, expected 10"
+    }
     foreach line [split $output \n] {
         if {[regexp {^cell (\S+) bank (\S+) units \d+ capacitance (\S+) fF$} $line -> cell bank value]} {
             dict set capacitances "$cell $bank" $value
@@ -77,6 +85,33 @@ test capacitor-ratio-own-plates "printed capacitance is the bank's own, coupling
     }
     set misread
 } -result {}
+
+# BANKS AGAINST THEIR KIT UNITS
+test capacitor-bank-exact "banks of whole units read no excess" -body {
+    ratio_test::run exact
+    deck_cases::misread $ratio_test::excess {0 0 0 0 0 0 0 0 0 0} {A B C1 C2 C4 C8 CSP CFP CSN CFN}
+} -result {}
+
+test capacitor-bank-low "a bank 0.001 % below its units lies outside the row" -body {
+    ratio_test::run bank_low
+    list [deck_cases::misread $ratio_test::excess {0 0 0 -0.001 0 0 0 0 0 0} {A B C1 C2 C4 C8 CSP CFP CSN CFN} 1e-6] \
+        [llength [deck_cases::outside capacitor_bank $ratio_test::excess]]
+} -result {{} 1}
+
+test capacitor-bank-high "a bank 10.01 % above its units lies outside the row" -body {
+    ratio_test::run bank_high
+    list [deck_cases::misread $ratio_test::excess {0 0 0 0 0 0 0 0 0 10.01} {A B C1 C2 C4 C8 CSP CFP CSN CFN} 1e-6] \
+        [llength [deck_cases::outside capacitor_bank $ratio_test::excess]]
+} -result {{} 1}
+
+test capacitor-bank-garbled "without the dropped-line check the garbled C4 still fails its bank row" -body {
+    ratio_test::run garbled -post 0
+    deck_cases::outside capacitor_bank $ratio_test::excess
+} -result {-0.05}
+
+test capacitor-bank-no-unit "a run without the kit unit gives no readings" -body {
+    ratio_test::run exact -include {}
+} -returnCodes error -match glob -result {capacitor_ratio: *}
 
 # BROKEN NETLISTS
 test capacitor-ratio-no-binary "a case without cap_binary gives no readings" -body {

@@ -5,6 +5,7 @@ source [file join $::env(KIESEL_ROOT) tests deck_cases.tcl]
 
 namespace eval mirror_ratio_test {
     variable printed {}
+    variable references {}
     variable outputs {
         mirror_n_fold:OUT1 mirror_n_fold:OUT2
         mirror_n_small:OUT1 mirror_n_small:OUT2
@@ -16,12 +17,19 @@ namespace eval mirror_ratio_test {
 }
 
 # DECK RUN
-# The supply that the sign-off tool fills in is set to 3.3 V here.
-proc mirror_ratio_test::run {case} {
+# The supply that the sign-off tool fills in is set to 3.3 V here. Further
+# substitutions change the bench's reference sources.
+proc mirror_ratio_test::run {case {substitutions {}} args} {
     variable outputs
     variable printed
+    variable references
     set printed {}
-    lassign [deck_cases::run mirror_ratio $case ratio_error_pct [llength $outputs] {{{vdd}} 3.3}] values output
+    lassign [deck_cases::run mirror_ratio $case ratio_error_pct [llength $outputs] \
+        -substitute [concat {{{vdd}} 3.3} $substitutions] {*}$args] values output
+    set references [deck_cases::figure $output reference_error_pct]
+    if {[llength $references] != 6} {
+        error "mirror_ratio: $case printed [llength $references] reference_error_pct values, expected 6"
+    }
     foreach line [split $output \n] {
         if {[regexp {^cell (\S+) output (\S+) ratio (\S+) worst } $line -> cell output ratio]} {
             lappend printed "$cell:$output $ratio"
@@ -69,6 +77,37 @@ test mirror-ratio-high-fails-limit "a 1.01 % reading lies outside the 1 % limit"
 test mirror-ratio-ratio-two "ratio 2 outputs are read against twice the reference" -body {
     mirror_ratio_test::misread [mirror_ratio_test::run ratio_two] {0 0 0 -0.3 0 0 0 0 0 0 0.5 0 0 0}
 } -result {}
+
+# REFERENCE CURRENT
+test mirror-reference-exact "every reference reads its rated current" -body {
+    mirror_ratio_test::run exact
+    deck_cases::misread $mirror_ratio_test::references {0 0 0 0 0 0} {n_fold n_small n_three p_fold p_small p_three}
+} -result {}
+
+# The stand-in outputs stay at 10 uA, so against the measured reference
+# they read 100 (1 / 1.00101 - 1) = -0.100898 %.
+test mirror-reference-high "a reference 0.101 % high lies outside the row" -body {
+    set values [mirror_ratio_test::run exact {{I3 vdd sense3 1e-05} {I3 vdd sense3 1.00101e-05}}]
+    list [deck_cases::misread $mirror_ratio_test::references {0 0 0.101 0 0 0} {n_fold n_small n_three p_fold p_small p_three}] \
+        [mirror_ratio_test::misread $values {0 0 0 0 -0.100898 -0.100898 -0.100898 0 0 0 0 0 0 0}] \
+        [llength [deck_cases::outside mirror_reference $mirror_ratio_test::references]]
+} -result {{} {} 1}
+
+test mirror-reference-low "a reference 0.101 % low lies outside the row" -body {
+    mirror_ratio_test::run exact {{I5 sense5 0 2e-05} {I5 sense5 0 1.99798e-05}}
+    list [deck_cases::misread $mirror_ratio_test::references {0 0 0 0 -0.101 0} {n_fold n_small n_three p_fold p_small p_three}] \
+        [llength [deck_cases::outside mirror_reference $mirror_ratio_test::references]]
+} -result {{} 1}
+
+test mirror-reference-lost "a reference source without a value fails the deck" -body {
+    mirror_ratio_test::run exact {{I3 vdd sense3 1e-05} {I3 vdd sense3}}
+} -returnCodes error -match glob -result {mirror_ratio: dropped: *}
+
+# ngspice can't divide the outputs by a zero reference, prints an error
+# and goes on with the last value of the error vector.
+test mirror-reference-lost-unchecked "without the dropped-line check the same deck gives no readings" -body {
+    mirror_ratio_test::run exact {{I3 vdd sense3 1e-05} {I3 vdd sense3}} -post 0
+} -returnCodes error -match glob -result {mirror_ratio: ngspice error on exact: *divide*}
 
 # BROKEN NETLISTS
 test mirror-ratio-no-p-fold "a case without mirror_p_fold gives no readings" -body {

@@ -6,15 +6,22 @@ source [file join $::env(KIESEL_ROOT) tests deck_cases.tcl]
 namespace eval route_test {
     variable cells {route_short route_long route_m3}
     variable legs {}
+    variable shares {}
 }
 
 # DECK RUN
-# One imbalance per cell, and the capacitance of every leg
-proc route_test::run {case} {
+# One imbalance per cell, the capacitance of every leg and its share of the
+# free fringe
+proc route_test::run {case args} {
     variable cells
     variable legs
+    variable shares
     set legs {}
-    lassign [deck_cases::run route_imbalance $case imbalance_pct [llength $cells]] values output
+    lassign [deck_cases::run route_imbalance $case imbalance_pct [llength $cells] {*}$args] values output
+    set shares [deck_cases::figure $output leg_fringe_share]
+    if {[llength $shares] != 6} {
+        error "route_imbalance: $case printed [llength $shares] leg_fringe_share values, expected 6"
+    }
     foreach line [split $output \n] {
         if {[regexp {^cell (\S+) leg (\S+) capacitance (\S+) fF$} $line -> cell leg value]} {
             dict set legs "$cell $leg" $value
@@ -79,6 +86,42 @@ test route-imbalance-coupled-legs "coupled legs read back exactly" -body {
         {route_m3 P} 4990 {route_m3 N} 5010
     }
 } -result {}
+
+# LEGS AGAINST THEIR HAND BOUNDS
+# Per micron of wire, area and sidewall give 0.5 x 133.86 + 2 x 50 / 0.8 =
+# 191.93 aF on metal 2 and 0.5 x 86.19 + 2 x 74 / 0.9 = 207.54 aF on metal 3,
+# and the whole fringe of both edges adds 134.10 aF and 139.70 aF.
+proc route_test::share {capacitance wire low fringe} {
+    expr {(1000.0 * $capacitance / $wire - $low) / $fringe}
+}
+
+test route-leg-equal "each leg's share of the fringe matches the hand bounds" -body {
+    route_test::run equal
+    set short [route_test::share 5.469 19.86 191.93 134.10]
+    set long [route_test::share 67.8 249.86 191.93 134.10]
+    set m3 [route_test::share 40.48 149.86 207.5394 139.70]
+    deck_cases::misread $route_test::shares [list $short $short $long $long $m3 $m3] {short:P short:N long:P long:N m3:P m3:N} 1e-4
+} -result {}
+
+test route-leg-low "legs just below area and sidewall alone lie outside the row" -body {
+    route_test::run leg_low
+    set low [route_test::share 3.81 19.86 191.93 134.10]
+    set long [route_test::share 67.8 249.86 191.93 134.10]
+    set m3 [route_test::share 40.48 149.86 207.5394 139.70]
+    list [format %.5f $low] \
+        [deck_cases::misread $route_test::shares [list $low $low $long $long $m3 $m3] {short:P short:N long:P long:N m3:P m3:N} 1e-5] \
+        [llength [deck_cases::outside route_leg $route_test::shares]]
+} -result {-0.00065 {} 2}
+
+test route-leg-high "legs just above the whole fringe lie outside the row" -body {
+    route_test::run leg_high
+    set short [route_test::share 5.469 19.86 191.93 134.10]
+    set long [route_test::share 67.8 249.86 191.93 134.10]
+    set high [route_test::share 52.1 149.86 207.5394 139.70]
+    list [format %.4f $high] \
+        [deck_cases::misread $route_test::shares [list $short $short $long $long $high $high] {short:P short:N long:P long:N m3:P m3:N} 1e-5] \
+        [llength [deck_cases::outside route_leg $route_test::shares]]
+} -result {1.0030 {} 2}
 
 # BROKEN NETLISTS
 test route-imbalance-no-m3 "a case without route_m3 gives no readings" -body {

@@ -1,0 +1,62 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "dropped_lines.py"
+CASES = ROOT / "tests" / "cases"
+
+
+def run(*arguments, environment=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=environment, timeout=30)
+
+
+def test_clean_log_passes():
+    result = run(CASES / "dropped_lines_clean.txt")
+    assert result.returncode == 0, result.stderr
+    assert "none in" in result.stdout
+
+
+def test_kit_notes_are_not_dropped_lines():
+    result = run(CASES / "dropped_lines_clean.txt")
+    assert "dropped:" not in result.stdout
+
+
+def test_dropped_capacitor_fails():
+    result = run(CASES / "dropped_lines_capacitor.txt")
+    assert result.returncode != 0
+    assert "c.x21.c4f" in result.stdout
+    assert "1 netlist lines" in result.stderr
+
+
+def test_every_zeroed_source_is_counted():
+    result = run(CASES / "dropped_lines_sources.txt")
+    assert result.returncode != 0
+    assert result.stdout.count("dropped:") == 2
+    assert "2 netlist lines" in result.stderr
+
+
+def test_unfinished_run_fails():
+    result = run(CASES / "dropped_lines_unfinished.txt")
+    assert result.returncode != 0
+    assert "no finished ngspice run" in result.stderr
+
+
+def test_missing_log_fails():
+    result = run(CASES / "dropped_lines_absent.txt")
+    assert result.returncode != 0
+    assert "no log" in result.stderr
+
+
+def test_run_folder_from_signoff(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "dropped_lines_sources.txt").read_text())
+    result = run(environment={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert str(tmp_path / "run.log") in result.stderr
+
+
+def test_no_log_and_no_run_folder_fails():
+    result = run(environment={"PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
