@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from dropped_lines import dropped  # noqa: E402
+
 SAMPLE_RATE = 10e6
 CYCLES = 61
 RECORD = 128
@@ -136,6 +139,9 @@ def simulate(setup, netlist, cell, vdd, load, folder, stem):
     text = log.read_text(errors="replace")
     if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise DistortionError(f"ngspice failed on {deck} (exit {status}), see {log}")
+    lines = dropped(text)
+    if lines:
+        raise DistortionError(f"ngspice dropped or zeroed {len(lines)} netlist lines of {deck}: {lines[0]}")
     return read_wave(wave)
 
 

@@ -367,6 +367,11 @@ test switch-distortion-wrong-tone "a sine at another frequency fails" -body {
     switch_test::distortion measure $path --max-hd3 -70
 } -match glob -result {2 *largest tone*}
 
+test switch-distortion-dropped-line "a cell line that ngspice drops fails the run" -body {
+    switch_test::distortion run --netlist [file join $switch_test::root tests cases switch_distortion_garbled.spice] \
+        --cell switch_probe --process tt --temp 27 --folder [file join $switch_test::folder dropped]
+} -match glob -result {2 *dropped or zeroed 1 netlist lines*}
+
 drc style $switch_test::drc_style
 namespace delete switch_test
 cleanupTests
