@@ -1,11 +1,11 @@
 Stage sizing
 ============
 
-The capacitors, the input pair and the OTA currents of the stage are derived from its error model by ``sizing/size_stage.tcl``. The script reads its inputs from ``sizing/inputs.tcl``. These are the specification's numbers, which a test holds to the locked limits, and our design choices, each with a short comment. It writes ``sizing/stage.param`` for ngspice and ``sizing/stage.tcl`` (the dict ``stage_sizing``) for the cell scripts. Both files are committed, and the tests regenerate them and fail when the committed copies differ.
+The capacitors, the input pair and the OTA currents of the stage are derived from its error model by ``sizing/size_stage.tcl``. The script reads its inputs from ``sizing/inputs.tcl``. These are the specification's numbers, which a test holds to the locked limits, and our design choices, each with a short comment. The MIM mismatch coefficient is not an input. The script reads it from the kit's model files under PDK_ROOT on every run. It writes ``sizing/stage.param`` for ngspice and ``sizing/stage.tcl`` (the dict ``stage_sizing``) for the cell scripts. Both files are committed, and the tests regenerate them and fail when the committed copies differ.
 
 The comparator thresholds and the RSD offset tolerance are derived in the same run from the RSD equations of the pipeline thesis (SCALES, a pipeline ADC simulator for space video conversion). Every bench or check that needs a threshold or the tolerance must take it from ``sizing/stage.param`` or ``sizing/stage.tcl``. A test recomputes both from the equations and scans benches/, checks/, analysis/, schematics/, cells/ and views/ for any file that sets them itself.
 
-Every figure below comes from ``tclsh sizing/size_stage.tcl`` on the committed inputs, unless it names another run.
+Every figure below comes from ``tclsh sizing/size_stage.tcl`` on the committed inputs with PDK_ROOT=/opt/pdk, run on 2026-12-20, unless it names another run.
 
 Derived values
 --------------
@@ -29,44 +29,52 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.15 pF of OTA drains and CMFB sense capacitors, which the starting size left out.
    * - Input pair
      - L = 1 um, W about 200 um
-     - L = 1 um, W = 118 um (119 um drawn)
-     - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 9 % of the current and widen the pair by 60 % (a sweep of the gm/Id input with the script's own procs).
+     - L = 1 um, W = 159.9 um (160 um drawn)
+     - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 6 % of the current and widen the pair by 68 % (a sweep of the gm/Id input with the script's own procs).
    * - Cp
      - about 0.3 pF, 0.27 pF of it gate
-     - 0.248 pF, 0.218 pF of it gate
-     - Cgg is 1.846 fF/um at ss, 125 C in the device run, on a narrower pair.
+     - 0.325 pF, 0.295 pF of it gate
+     - Cgg is 1.846 fF/um at ss, 125 C in the device run.
    * - Feedback factor f
      - about 0.43
-     - 0.444 nominal, 0.450 high, 0.437 low
-     - Smaller Cp.
+     - 0.429 nominal, 0.437 high, 0.420 low
+     - About the same. The wider pair's gate makes up for the smaller capacitors.
    * - Effective load in P2
      - about 2.95 pF
-     - 3.30 pF at high capacitance
+     - 3.32 pF at high capacitance
      - The kit's high corner raises both the MIM density (2.23 fF/um2) and the edge offset (0.245 um), so a 7.7 um unit grows by 14.2 %, not 11 %. The output capacitance above adds the rest.
+   * - Start of P2
+     - zero, from the output reset
+     - 0.679 of an opposite previous residue at high capacitance (0.674 nominal, 0.668 low)
+     - The next stage's Cs and Cf still hold our previous residue and share it with our reset output (see below). The largest step is 2.358 V, from 0.679 x 2.0 V after an over-range input to the -1.0 V residue of a full-scale sample.
    * - Closed-loop time constant
      - at most 4.3 ns
-     - 5.18 ns
-     - Slewing is modelled (7.7 ns) and only the non-overlap (1.5 ns) and the decision (3.0 ns) are taken off, so 37.8 ns of linear settling remain from 0.444 V to 0.3 mV (7.3 time constants).
+     - 3.96 ns
+     - Slewing is modelled (16.5 ns at the 2.358 V step) and only the non-overlap (1.5 ns) and the decision (3.0 ns) are taken off, so 29.0 ns of linear settling remain from 0.458 V to 0.3 mV (7.3 time constants).
    * - gm per input device
      - about 1.6 mS
-     - 1.41 mS at 125 C
+     - 1.92 mS at 125 C
      - Follows from the time constant.
    * - Input device current
      - about 170 uA
-     - 141 uA
-     - Follows from the time constant and gm/Id.
+     - 191.6 uA
+     - Follows from the time constant and gm/Id. It was 141.4 uA with P2 starting from zero.
    * - OTA currents
      - tail 0.34 mA, two folding branches of 0.34 mA, 1.0 mA total
-     - tail 283 uA, folding sources 318 uA each, output branches 177 uA, 0.64 mA total
+     - tail 383 uA, folding sources 431 uA each, output branches 239 uA, 0.862 mA total
      - The VDD current of the folded cascode is that of its two folding sources. Each carries one input device and one output branch, and the branch is 1.25 times the input device current, so it stays on while the pair is fully steered.
    * - DC gain at the swing ends
      - at least 72 dB
-     - 72 dB (71.1 dB required)
-     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.437 asks for 71.1 dB, rounded up to a whole dB.
-   * - Cs/Cf allowance
+     - 72 dB (71.5 dB required)
+     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.420 asks for 71.5 dB, rounded up to a whole dB.
+   * - Cs/Cf allowance, systematic
      - 0.04 %
-     - 0.04 %
-     - Same. The 0.3 mV share over the largest distance of Vin from D Vref with ideal thresholds, 0.75 V.
+     - 0.02 %
+     - The 0.15 mV share over the largest distance of Vin from D Vref with ideal thresholds, 0.75 V. The share was halved to make room for the random term (see below).
+   * - Cs/Cf mismatch, random
+     - not budgeted
+     - 0.0909 % at 3 sigma (sigma 0.0303 % at the low corner, 0.0299 % nominal)
+     - The kit's coefficient of 4.7e-3 um over 8 units of 7.7 um a bank.
    * - Device lengths
      - 2 um sinks, sources and cascodes, 1 um pair, 0.5 um switches
      - unchanged
@@ -77,13 +85,13 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1 / 0.25, from the quantisation level.
    * - Supply current
      - about 1.2 mA
-     - 0.86 mA
+     - 1.08 mA
      - Smaller OTA, other currents as estimated by the architecture of the stage.
 
 Residue budget
 --------------
 
-The budget shares of the architecture of the stage are kept, but each share only sets a derived value at its own peak. The gain share sets the DC gain at the ramp ends, the settling share sets the OTA current at the largest step, and the ratio share sets the Cs/Cf allowance just above +Vref/4. The script then sums the terms at every input on a 1 mV grid over the ramp (-1.05 V to +1.05 V), for every decision that a threshold error of up to 50 mV allows, and adds the 0.3 mV reserve to the worst sum (design review of the stage plan, O3). The run stops with an error that names the point when the total exceeds 2.0 mV.
+The budget shares of the architecture of the stage are kept, except the systematic ratio share, which we halved for the random mismatch (see below). Each share only sets a derived value at its own peak. The gain share sets the DC gain at the ramp ends, the settling share sets the OTA current at the largest step, and the ratio share sets the systematic Cs/Cf allowance just above +Vref/4. The random Cs/Cf mismatch is not a share. It follows from the kit and the drawn unit, and it is added at every point. The script then sums the terms at every input on a 1 mV grid over the ramp (-1.05 V to +1.05 V), for every decision that a threshold error of up to 50 mV allows, and adds the 0.3 mV reserve to the worst sum (design review of the stage plan, O3). It sums the full-scale sample after an over-range input the same way against the recovery row (2.0 mV) with the same reserve. The run stops with an error that names the point when either total exceeds 2.0 mV.
 
 .. list-table:: Residue error terms at selected points (mV)
    :header-rows: 1
@@ -91,37 +99,103 @@ The budget shares of the architecture of the stage are kept, but each share only
    * - Vin, D
      - Finite gain
      - Settling
-     - Cs/Cf
+     - Cs/Cf, systematic
+     - Cs/Cf, random
      - Injection and reference
      - Sum
-   * - ±1.05 V, ±1 (worst)
-     - 0.632
-     - 0.300
-     - 0.020
+   * - ±0.20 V, ±1 (threshold 50 mV early, worst)
+     - 0.358
+     - 0.033
+     - 0.160
+     - 0.727
      - 0.400
-     - 1.352
-   * - ±0.20 V, ±1 (threshold 50 mV early)
-     - 0.345
-     - 0.097
-     - 0.320
-     - 0.400
-     - 1.162
+     - 1.679
    * - +0.2625 V, +1 (nearest ramp level)
-     - 0.273
-     - 0.073
-     - 0.295
+     - 0.284
+     - 0.025
+     - 0.148
+     - 0.670
      - 0.400
-     - 1.041
+     - 1.527
    * - +0.30 V, 0 (threshold 50 mV late)
-     - 0.345
-     - 0.097
-     - 0.120
+     - 0.358
+     - 0.033
+     - 0.060
+     - 0.273
      - 0.400
-     - 0.962
+     - 1.124
+   * - ±1.05 V, ±1 (ramp ends)
+     - 0.657
+     - 0.098
+     - 0.010
+     - 0.045
+     - 0.400
+     - 1.211
+   * - ±1.00 V, ±1 after an over-range input (recovery row)
+     - 0.597
+     - 0.300
+     - 0
+     - 0
+     - 0.400
+     - 1.297
 
-The budget closes. The worst point is at the ramp ends, where the finite gain and settling terms peak together, and the total with the reserve is 1.652 mV against 2.0 mV. The sum of peaks would be 1.952 mV. The selected points other than the worst were evaluated with the script's own procs at the committed result.
+The budget closes. The worst point is at ±0.20 V with D = ±1, where a comparator 50 mV early leaves |Vin - D Vref| at 0.80 V and both Cs/Cf terms peak. The total with the reserve is 1.979 mV against 2.0 mV. The sum of the ramp's peaks would be 2.042 mV. The recovery sample totals 1.597 mV with the reserve. The rows other than the worst point and the recovery sample were evaluated with the script's own procs at the committed result.
 
-Signs are taken at their worst. The finite gain and settling errors both pull the residue towards zero, and the Cs/Cf, injection and reference terms can have either sign.
+Signs are taken at their worst. The finite gain and settling errors both pull the residue towards zero, and the Cs/Cf, injection and reference terms can have either sign. Settling at every ramp point starts from the largest residue of the opposite sign (see below).
+
+Random Cs/Cf mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit's cap_mim_m3_1 gives each unit C = ca (w + dw)(l + dw)(1 + AGAUSS k / sqrt((w + dw)(l + dw) mult)) with the sides in um. The script finds this term in the subcircuit in ``models_capacitors.spice``, takes the name of its coefficient (sw_mm_cmim) and reads the value, 4.7e-3, from ``models_global.spice`` of the kit named by the input ``kit name`` (sky130A) under PDK_ROOT. A missing PDK_ROOT, kit, model file, term or coefficient stops the run with an error that names it, and so does a coefficient that is not a single positive number or is set twice.
+
+Every unit is drawn on its own, so a bank of n units has a relative sigma of k / (side + dw) / sqrt(n), and Cs/Cf of two 8-unit banks has sqrt(2) times that:
+
+- nominal (dw = 0.15 um): 4.7e-3 / 7.85 x sqrt(2 / 8) = 0.0299 %
+- high capacitance (dw = 0.245 um): 0.0296 %
+- low capacitance (dw = 0.055 um): 0.0303 %
+
+The budget takes the largest, at the low corner, so the random term is 0.0909 % at 3 sigma and costs 0.727 mV at |Vin - D Vref| = 0.80 V. With the former 0.04 % systematic allowance the worst point would sum to 1.839 mV, 2.139 mV with the reserve.
+
+We re-closed the budget by halving the systematic ratio share from 0.3 mV to 0.15 mV, which moves the systematic Cs/Cf allowance from 0.04 % to 0.02 %. The allowance is rounded down to whole 0.01 %, and 0.02 % is the largest that closes. The primitive's cap_stage (8-unit banks of 8 um) reads -0.007 % to -0.001 % after extraction (Primitive notes, capacitor_array, Ratio, whole primitives run of 2026-12-20), which leaves room for the stage's own routes. The other allowances cost more:
+
+- closing with the gain share alone takes it to 0.4 mV and the DC gain at the swing ends to 77 dB, against the 72 dB that design review B2 already found hard at ff_hot
+- a larger unit lowers the random term only with the square root of the area, so halving it takes four times the capacitance and the OTA current with it
+
+``sizing/stage.param`` carries both Cs/Cf figures (``ratio_allowance`` = 0.0002 and ``ratio_random`` = 0.000909). The stage's own Cs/Cf check must hold the extracted systematic ratio plus the random 3 sigma to their sum (design review of the stage plan, S4).
+
+We compared the sigma once with a mismatch run in ngspice. ``sizing/mim_mismatch.sp`` draws 200 samples of two 8-unit banks of the kit's cap_mim_m3_1 at the drawn unit (``c_unit_side`` from ``sizing/stage.param``) at tt, with MC_MM_SWITCH=1, seed 11 and one thread. It includes the kit's parameter and model files with the switches of the tt_mm section, and it fails unless each bank's mean lies within 0.01 % of 8 units of the model's value (985.96 fF).
+
+.. list-table:: Sigma of Cs/Cf at tt (%)
+   :header-rows: 1
+
+   * - Source
+     - Sigma
+     - Run
+   * - The script, nominal corner
+     - 0.0299
+     - ``tclsh sizing/size_stage.tcl``, 2026-12-20
+   * - ngspice, 200 samples, bank means 985.973 fF and 985.959 fF
+     - 0.0295
+     - ``OMP_NUM_THREADS=1 ngspice -b sizing/mim_mismatch.sp``, 2026-12-20
+   * - ngspice, the same deck reading the kit's whole tt_mm section
+     - 0.0295
+     - the deck with its six model lines replaced by ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm``, 2026-12-20
+
+The run reads 1.5 % below the script, inside the 5 % standard error of a sigma from 200 samples. Reading the whole tt_mm section gave the same draws and the same figures, so the deck's own includes change nothing. tests/sizing.test runs the deck, holds its sigma within 15 % of the script's, and checks that a dropped unit, a unit without its width and a run with mismatch off each stop it.
+
+Start of the amplify phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Our outputs are shorted during P1, so the differential output is zero when P2 starts. At the same edge the next stage enters its own sampling phase, and its input switches connect the bottom plates of its Cs and Cf to OUTP and OUTN. Those capacitors still hold the residue that we gave the next stage one cycle earlier (design review of the stage plan, S2). Before the OTA can respond, charge is shared between two groups:
+
+- the next stage's Cs + Cf (Cn, 1.972 pF nominal), at the previous residue Vprev
+- our own output node at zero (Co, 0.953 pF nominal), which holds the next stage's comparator units (8 x 30 fF, whose bottom plates sat at VCM), the OTA drains and CMFB sense capacitors (0.15 pF) and Cf in series with Cs + Cp
+
+Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co) Vprev. Cn + Co is the effective load of eq. 4-24, so the fraction is (Cs + Cf) / Ceff of the stage itself, 0.674 nominal, 0.679 high and 0.668 low. Settling is sized at the high corner, and the script takes 0.679 there.
+
+The worst previous residue has the opposite sign. Every ramp point therefore starts 0.679 x 1.1 V = 0.747 V on the far side of zero, and the largest ramp step is 1.847 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.358 V and must reach -1.0 V, a step of 2.358 V.
+
+The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 191.6 uA, 35.5 % above the 141.4 uA of a start from zero. The step alone accounts for 32.3 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The OTA design therefore starts from 0.862 mA (tail 383 uA, folding sources 431 uA each, output branches 239 uA), and 0.962 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.739 mV, 2.039 mV with the reserve, so the recovery step is the one that sets the current.
 
 Noise, supply and offset
 ------------------------
@@ -136,27 +210,27 @@ Noise, supply and offset
      - Total
    * - nominal
      - 74.7
-     - 63.2
+     - 64.1
      - 30
-     - 102.3
+     - 102.9
    * - high
      - 69.9
-     - 58.9
+     - 59.6
      - 30
-     - 96.2
+     - 96.6
    * - low
      - 80.1
-     - 68.1
+     - 69.2
      - 30
-     - 109.3
+     - 110.0
 
 The OTA term assumes a channel noise factor of 0.67 for every device, and the folding sources (gm/Id 5.5) and sinks (gm/Id 4.5) add 1.8 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
 
-The supply current is 0.636 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 0.856 mA against 1.5 mA.
+The supply current is 0.862 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.082 mA against 1.5 mA.
 
 Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.727 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.889 V of the 1.1 V below it.
 
-The OTA offset from the pair's mismatch (8.2 mV um per device) is 3.20 mV at 3 sigma at the input and 7.21 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.4 mV for the comparators against their 50 mV limit.
+The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.75 mV at 3 sigma at the input and 6.41 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.8 mV for the comparators against their 50 mV limit.
 
 RSD thresholds and offset tolerance
 -----------------------------------
@@ -245,9 +319,15 @@ The thesis takes the equations of section 4, Errors in pipeline converters, Effe
    * - Cs/Cf error
      - (Cs/Cf - 1)(Vin - D Vref)
      - eq. 4-18
+   * - Random Cs/Cf error, 3 sigma
+     - 3 k sqrt(G / n) / (side + dw) x abs(Vin - D Vref), k from the kit, n units in Cs
+     - not in the thesis, the kit's cap_mim_m3_1 model
    * - Effective load in P2
      - Ceff = CL + Cf (Cs + Cp) / (Cs + Cf + Cp)
      - eq. 4-24
+   * - Start of P2
+     - (Cs + Cf) / Ceff times an opposite previous residue, or times the clip level after an over-range input
+     - not in the thesis, charge sharing with the next stage's input
    * - Slewing
      - 2 I / Ceff, differential, until the error falls to 2 / (f gm/Id)
      - eq. 4-19 to 4-21
@@ -263,7 +343,7 @@ The thesis takes the equations of section 4, Errors in pipeline converters, Effe
 
 Equation 4-37 adds the amplifier offset, thermal noise, jitter, finite gain and settling errors to the ideal residue. We carry its terms as follows:
 
-- finite gain, settling and the Cs/Cf error are summed at each input point against the residue row, with the injection and reference shares
+- finite gain, settling and the systematic and random Cs/Cf errors are summed at each input point against the residue row, with the injection and reference shares, and at the full-scale sample after an over-range input against the recovery row
 - the amplifier offset comes only from mismatch, which the residue row leaves out, so it is charged to the RSD tolerance instead
 - thermal noise is an rms term and is summed in power against the noise row
 - jitter belongs to the sampling clock of the pipeline tile and is left out
@@ -297,42 +377,60 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 2 x 1.1261 + 8 x 0.0351 + 0.15
      - 2.683 pF
    * - Cp
-     - 0.03 + 1.846 x 118.03 / 1000
-     - 0.248 pF
+     - 0.03 + 1.846 x 159.90 / 1000
+     - 0.325 pF
    * - f at high capacitance
-     - 1.1261 / (2.2522 + 0.2479)
-     - 0.450
+     - 1.1261 / (2.2522 + 0.3252)
+     - 0.437
    * - Ceff at high capacitance
-     - 2.6831 + 1.1261 x 1.3740 / 2.5001
-     - 3.302 pF
+     - 2.6831 + 1.1261 x 1.4513 / 2.5774
+     - 3.317 pF
+   * - Start fraction at high capacitance
+     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.15 + 1.1261 x 1.4513 / 2.5774)
+     - 0.679
+   * - Recovery step
+     - 1.0 + 0.679 x 2.0
+     - 2.358 V
    * - Input device current
-     - 3.302 pF / 45.5 ns x ((1.1 - 0.444) / 2 + ln(0.444 / 0.3 mV) / 4.504)
-     - 141.4 uA
+     - 3.317 pF / 45.5 ns x ((2.358 - 0.458) / 2 + ln(0.458 / 0.3 mV) / 4.369)
+     - 191.6 uA
    * - Time constant
-     - 3.302 pF / (0.4504 x 1.414 mS)
-     - 5.18 ns
+     - 3.317 pF / (0.4369 x 1.916 mS)
+     - 3.96 ns
    * - DC gain at the swing ends
-     - (1.1 / 0.7 mV - 1) / 0.4368
-     - 71.1 dB, 72 dB
-   * - Cs/Cf allowance
-     - 0.3 mV / 0.75 V
-     - 0.04 %
+     - (1.1 / 0.7 mV - 1) / 0.4202
+     - 71.5 dB, 72 dB
+   * - Cs/Cf allowance, systematic
+     - 0.15 mV / 0.75 V
+     - 0.02 %
+   * - Cs/Cf sigma, nominal and low capacitance
+     - 4.7e-3 / 7.85 x sqrt(2 / 8), 4.7e-3 / 7.755 x sqrt(2 / 8)
+     - 0.0299 %, 0.0303 %
+   * - Random term at the worst point
+     - 3 x 0.0303 % x 0.80 V
+     - 0.727 mV
+   * - Settling at the worst point
+     - 0.458 x exp(-(45.5 ns - (0.6 + 0.679 x 1.1 - 0.458) / 115.5 V/us) / 3.963 ns)
+     - 0.033 mV
    * - Worst point
-     - 1.1 / (1 + 0.4368 x 3981) + 0.3 + 0.0004 x 50 mV + 0.4
-     - 1.352 mV
+     - 0.6 / (1 + 0.4202 x 3981) + 0.033 + 0.0002 x 800 mV + 0.727 + 0.4
+     - 1.679 mV
+   * - Recovery sample
+     - 1.0 / (1 + 0.4202 x 3981) + 0.3 + 0.4
+     - 1.297 mV
    * - Sampled noise, nominal
      - sqrt(2kT / 1.972 pF)
      - 74.7 uV
    * - OTA offset at the output
-     - 3 x sqrt(2) x 8.2 / sqrt(118.03) / 0.4442
-     - 7.21 mV
+     - 3 x sqrt(2) x 8.2 / sqrt(159.90) / 0.4292
+     - 6.41 mV
    * - Supply current
-     - 4.5 x 141.4 uA + 0.22 mA
-     - 0.856 mA
+     - 4.5 x 191.6 uA + 0.22 mA
+     - 1.082 mA
 
-Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input.
+Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input. The random term is pushed 1 uV past and 1 uV inside the residue limit through a scratch copy of the kit with the coefficient scaled, and the recovery sum against a recovery limit 1 uV below and above it. Made-up kit roots in tests/cases/sizing_kit hold a garbled, a missing and a repeated coefficient, a MIM model without its mismatch term and a kit without its global model file, and the kit name nokit stands for a kit that is not there.
 
 Running
 -------
 
-``make sizing`` writes build/sizing, and ``make test`` runs it before tests/sizing.test, which compares build/sizing and a fresh run with the committed files. After a change to the inputs, ``tclsh sizing/size_stage.tcl`` rewrites the committed files in sizing/.
+``make sizing`` writes build/sizing, and ``make test`` runs it before tests/sizing.test, which compares build/sizing and a fresh run with the committed files. Both need PDK_ROOT, because the kit's mismatch coefficient is read on every run. After a change to the inputs or to the kit, ``tclsh sizing/size_stage.tcl`` rewrites the committed files in sizing/.

@@ -3,6 +3,7 @@ set stage_inputs {}
 # SPECIFICATION
 # tests/sizing.test holds these to the locked limits of the stage
 dict set stage_inputs specification residue_error_mv 2.0
+dict set stage_inputs specification recovery_error_mv 2.0
 dict set stage_inputs specification residue_time_ns 50
 dict set stage_inputs specification input_noise_uv 200
 dict set stage_inputs specification supply_current_ma 1.5
@@ -20,10 +21,19 @@ dict set stage_inputs specification clock_mhz 10
 # must stay inside the residue limit.
 dict set stage_inputs budget gain_mv 0.7        ;# finite DC gain, sets the gain at the swing ends
 dict set stage_inputs budget settling_mv 0.3    ;# slewing and linear settling, sets the OTA current
-dict set stage_inputs budget ratio_mv 0.3       ;# systematic Cs/Cf error, sets the ratio allowance
+dict set stage_inputs budget ratio_mv 0.15      ;# systematic Cs/Cf error, sets the ratio allowance
 dict set stage_inputs budget injection_mv 0.2   ;# charge injection and feedthrough, held by the residue bench
 dict set stage_inputs budget reference_mv 0.2   ;# reference settling and kickback, held by the residue bench
 dict set stage_inputs budget reserve_mv 0.3     ;# design review O3
+
+# KIT
+# The MIM mismatch coefficient is read from this kit under PDK_ROOT.
+dict set stage_inputs kit name sky130A
+
+# RECOVERY
+# The recovery row's 1.5 times full-scale input asks for a residue of
+# 2 x 1.5 - 1 = 2.0 V, where the output clipped in design review R2.
+dict set stage_inputs recovery clip_v 2.0
 
 # NOISE
 dict set stage_inputs noise sampled_uv 75       ;# kT/C share, sets Cs + Cf

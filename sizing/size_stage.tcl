@@ -18,6 +18,7 @@ namespace eval sizing {
     # key path, kind
     variable schema {
         {specification residue_error_mv}        positive
+        {specification recovery_error_mv}       positive
         {specification residue_time_ns}         positive
         {specification input_noise_uv}          positive
         {specification supply_current_ma}       positive
@@ -34,6 +35,8 @@ namespace eval sizing {
         {budget injection_mv}                   nonnegative
         {budget reference_mv}                   nonnegative
         {budget reserve_mv}                     nonnegative
+        {kit name}                              name
+        {recovery clip_v}                       positive
         {noise sampled_uv}                      positive
         {noise switches_uv}                     nonnegative
         {noise gamma}                           positive
@@ -125,6 +128,12 @@ proc sizing::check_number {name value kind} {
     }
 }
 
+proc sizing::check_name {name value} {
+    if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $value]} {
+        fail "input '$name' is '$value', not a folder name"
+    }
+}
+
 proc sizing::check_inputs {inputs} {
     variable schema
     if {[catch {dict size $inputs}]} {
@@ -148,6 +157,9 @@ proc sizing::check_inputs {inputs} {
             }
             rows {
                 check_rows $name $value
+            }
+            name {
+                check_name $name $value
             }
             default {
                 check_number $name $value $kind
@@ -259,6 +271,77 @@ proc sizing::mim_side {inputs capacitance} {
     expr {sqrt($capacitance * 1e15 / [dict get $corner density]) - [dict get $corner offset]}
 }
 
+# KIT MODELS
+# The MIM mismatch coefficient is read from the kit's own model files on
+# every run, so a new kit release moves the budget without an edit here.
+proc sizing::kit_folder {inputs} {
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+        fail "PDK_ROOT is not set, and the MIM mismatch coefficient is read from the kit under it"
+    }
+    file join $::env(PDK_ROOT) [dict get $inputs kit name] libs.tech combined continuous
+}
+
+# lines without comments
+proc sizing::read_spice {file} {
+    if {![file isfile $file]} {
+        fail "no kit model file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "*"} continue
+        regsub {;.*$} $line "" line
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Relative sigma of one unit is k / sqrt(wc lc mult), with wc and lc the
+# drawn sides plus the kit's width offset in um. Returns k.
+proc sizing::mim_mismatch {folder} {
+    set device sky130_fd_pr__cap_mim_m3_1
+    set file [file join $folder models_capacitors.spice]
+    set body {}
+    set inside 0
+    foreach line [read_spice $file] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$device\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        }
+        if {$inside} {
+            lappend body $line
+        }
+    }
+    if {![llength $body]} {
+        fail "kit model file $file has no subcircuit $device"
+    }
+    if {![regexp {AGAUSS\([^()]*\)\s*\*\s*([A-Za-z_]\w*)\s*/\s*sqrt\(\s*wc\s*\*\s*lc\s*\*\s*mult\s*\)} [join $body \n] -> name]} {
+        fail "$device in $file has no mismatch term of the form k / sqrt(wc * lc * mult)"
+    }
+
+    set file [file join $folder models_global.spice]
+    set values {}
+    foreach line [read_spice $file] {
+        if {[regexp -nocase "^\\s*(?:\\.param\\s+|\\+\\s*)$name\\s*=(.*)$" $line -> value]} {
+            lappend values [string trim $value]
+        }
+    }
+    if {![llength $values]} {
+        fail "kit model file $file sets no $name, the mismatch coefficient of $device"
+    }
+    if {[llength $values] > 1} {
+        fail "kit model file $file sets $name [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![is_number $value] || $value <= 0} {
+        fail "$name in $file is '$value', not a positive number"
+    }
+    expr {double($value)}
+}
+
 # density and Cgg at a gm/Id, linear between the rows of the device run
 proc sizing::input_device_at {inputs gm_id} {
     set rows [dict get $inputs input_device rows]
@@ -291,6 +374,46 @@ proc sizing::settling_error {step time tau slew_rate linear_edge} {
         return [expr {$step - $slew_rate * $time}]
     }
     expr {$linear_edge * exp(-($time - $slewing) / $tau)}
+}
+
+# RESIDUE ERROR
+# Terms at one input point and decision, each at its worst sign: finite
+# gain, settling from a start of the opposite sign, systematic and random
+# Cs/Cf error, injection and reference.
+proc sizing::residue_terms {model vin decision start} {
+    set gain [dict get $model gain]
+    set reference [dict get $model reference]
+    set residue [expr {abs($gain * $vin - ($gain - 1) * $decision * $reference)}]
+    set span [expr {abs($vin - $decision * $reference)}]
+    list \
+        [expr {$residue / (1 + [dict get $model loop_gain])}] \
+        [settling_error [expr {$residue + $start}] {*}[dict get $model settling]] \
+        [expr {[dict get $model ratio_allowance] * $span}] \
+        [expr {[dict get $model ratio_random] * $span}] \
+        [dict get $model fixed]
+}
+
+# Largest sum over the points, each {vin start}, for every decision that
+# a threshold error of up to the shift allows
+proc sizing::worst_point {model points} {
+    lassign [dict get $model thresholds] high low
+    set shift [dict get $model shift]
+    set worst {-1}
+    foreach point $points {
+        lassign $point vin start
+        set decisions {}
+        if {$vin >= $high - $shift} { lappend decisions 1 }
+        if {$vin <= $high + $shift && $vin >= $low - $shift} { lappend decisions 0 }
+        if {$vin <= $low + $shift} { lappend decisions -1 }
+        foreach decision $decisions {
+            set terms [residue_terms $model $vin $decision $start]
+            set error [tcl::mathop::+ {*}$terms]
+            if {$error > [lindex $worst 0] + 1e-15} {
+                set worst [list $error $vin $decision $terms]
+            }
+        }
+    }
+    return $worst
 }
 
 # STAGE
@@ -338,6 +461,9 @@ proc sizing::size {inputs} {
         fail "input 'ramp end_v' is $ramp_end V, inside the full scale"
     }
     set residue_peak [expr {$gain * $ramp_end - ($gain - 1) * $reference}]
+    set full_scale_in [expr {[dict get $specification full_scale_vpp] / 2.0}]
+    set full_scale_residue [expr {$gain * $full_scale_in - ($gain - 1) * $reference}]
+    set clip [dict get $inputs recovery clip_v]
     set common_mode [dict get $specification common_mode_v]
 
     # Cs and Cf from kT/C at the hot corner
@@ -354,10 +480,20 @@ proc sizing::size {inputs} {
     foreach corner {nominal high low} {
         dict set cs $corner [expr {$units * [mim $inputs $corner $unit_side]}]
         dict set cf $corner [expr {[dict get $cs $corner] / ($gain - 1)}]
-        dict set cl $corner [expr {$gain * [dict get $cs $corner] \
+        dict set cl $corner [expr {[dict get $cs $corner] + [dict get $cf $corner] \
             + [dict get $capacitors comparator_load_units] * [mim $inputs $corner $comparator_side] \
             + [dict get $capacitors output_pf] * 1e-12}]
     }
+
+    # Random Cs/Cf mismatch. Cf holds units / (G - 1) units, so the ratio's
+    # sigma is the unit's times sqrt(G / units). The smallest effective side,
+    # at the low corner, gives the largest sigma, and the budget takes it.
+    set coefficient [mim_mismatch [kit_folder $inputs]]
+    foreach corner {nominal high low} {
+        set side [expr {$unit_side + [dict get $inputs corner mim_$corner offset]}]
+        dict set ratio_sigma $corner [expr {$coefficient / $side * sqrt(double($gain) / $units)}]
+    }
+    set ratio_random [expr {3 * [tcl::mathfunc::max {*}[dict values $ratio_sigma]]}]
 
     # input pair
     if {abs([dict get $lengths pair] - [dict get $inputs input_device length_um]) > 1e-9} {
@@ -378,11 +514,21 @@ proc sizing::size {inputs} {
             set sum [expr {[dict get $cs $corner] + [dict get $cf $corner] + $cp}]
             dict set feedback $corner [expr {[dict get $cf $corner] / $sum}]
             dict set load $corner [expr {[dict get $cl $corner] + [dict get $cf $corner] * ([dict get $cs $corner] + $cp) / $sum}]
+            dict set start_fraction $corner [expr {([dict get $cs $corner] + [dict get $cf $corner]) / [dict get $load $corner]}]
         }
         set f [dict get $feedback high]
+
+        # The next stage's Cs and Cf still hold our previous residue when
+        # its input switches close, and share it with our reset output. The
+        # step starts from that fraction of an opposite residue, or of the
+        # clip level after an over-range input.
+        set fraction [dict get $start_fraction high]
+        set ramp_step [expr {$residue_peak * (1 + $fraction)}]
+        set recovery_step [expr {$full_scale_residue + $fraction * $clip}]
+        set largest_step [expr {max($ramp_step, $recovery_step)}]
         set linear_edge [expr {2.0 / ($f * $gm_id)}]
-        set slewed [expr {max($residue_peak - $linear_edge, 0.0)}]
-        set linear [expr {log(min($residue_peak, $linear_edge) / $settling) / ($f * $gm_id)}]
+        set slewed [expr {max($largest_step - $linear_edge, 0.0)}]
+        set linear [expr {log(min($largest_step, $linear_edge) / $settling) / ($f * $gm_id)}]
         set next [expr {[dict get $load high] / $time_left * ($slewed / 2.0 + $linear)}]
         if {abs($next - $current) <= 1e-9 * $current} {
             set current $next
@@ -399,7 +545,7 @@ proc sizing::size {inputs} {
     set gm [expr {$gm_id * $current}]
     set tau [expr {[dict get $load high] / ($f * $gm)}]
     set slew_rate [expr {2 * $current / [dict get $load high]}]
-    set slewing [expr {max($residue_peak - $linear_edge, 0.0) / $slew_rate}]
+    set slewing [expr {max($largest_step - $linear_edge, 0.0) / $slew_rate}]
 
     # branch currents and supply
     set ratio [dict get $ota branch_ratio]
@@ -440,35 +586,37 @@ proc sizing::size {inputs} {
     set ratio_error [expr {[dict get $budget ratio_mv] * 1e-3 / $ratio_span}]
     set ratio_allowance [expr {floor($ratio_error * 1e4 + 1e-9) / 1e4}]
 
-    # worst input point, every decision that a threshold error allows
-    set shift [expr {[dict get $specification comparator_threshold_mv] * 1e-3}]
-    set fixed [expr {([dict get $budget injection_mv] + [dict get $budget reference_mv]) * 1e-3}]
-    set points [expr {int(round(2 * $ramp_end / ([dict get $ramp step_mv] * 1e-3)))}]
-    set worst {-1}
-    for {set index 0} {$index <= $points} {incr index} {
-        set vin [expr {-$ramp_end + 2 * $ramp_end * $index / $points}]
-        set decisions {}
-        if {$vin >= $threshold_high - $shift} { lappend decisions 1 }
-        if {$vin <= $threshold_high + $shift && $vin >= $threshold_low - $shift} { lappend decisions 0 }
-        if {$vin <= $threshold_low + $shift} { lappend decisions -1 }
-        foreach decision $decisions {
-            set residue [expr {abs($gain * $vin - ($gain - 1) * $decision * $reference)}]
-            set terms [list \
-                [expr {$residue / (1 + $f_low * $open_loop_target)}] \
-                [settling_error $residue $time_left $tau $slew_rate $linear_edge] \
-                [expr {$ratio_allowance * abs($vin - $decision * $reference)}] \
-                $fixed]
-            set error [tcl::mathop::+ {*}$terms]
-            if {$error > [lindex $worst 0] + 1e-15} {
-                set worst [list $error $vin $decision $terms]
-            }
-        }
+    # worst input point of the ramp, after an opposite residue
+    set model [dict create \
+        gain $gain \
+        reference $reference \
+        thresholds [list $threshold_high $threshold_low] \
+        shift [expr {[dict get $specification comparator_threshold_mv] * 1e-3}] \
+        loop_gain [expr {$f_low * $open_loop_target}] \
+        settling [list $time_left $tau $slew_rate $linear_edge] \
+        ratio_allowance $ratio_allowance \
+        ratio_random $ratio_random \
+        fixed [expr {([dict get $budget injection_mv] + [dict get $budget reference_mv]) * 1e-3}]]
+    set count [expr {int(round(2 * $ramp_end / ([dict get $ramp step_mv] * 1e-3)))}]
+    set points {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [list [expr {-$ramp_end + 2 * $ramp_end * $index / $count}] [expr {$fraction * $residue_peak}]]
     }
-    lassign $worst worst_error worst_vin worst_decision worst_terms
+    lassign [worst_point $model $points] worst_error worst_vin worst_decision worst_terms
     set reserve [expr {[dict get $budget reserve_mv] * 1e-3}]
     set limit [expr {[dict get $specification residue_error_mv] * 1e-3}]
     if {$worst_error + $reserve > $limit * (1 + 1e-9)} {
         fail "residue error [format %.3f [expr {$worst_error * 1e3}]] mV at Vin = [format %.3f $worst_vin] V, D = $worst_decision, plus the [dict get $budget reserve_mv] mV reserve is above the [dict get $specification residue_error_mv] mV limit"
+    }
+
+    # full-scale sample after an over-range input of the opposite sign
+    set points [list \
+        [list $full_scale_in [expr {$fraction * $clip}]] \
+        [list [expr {-$full_scale_in}] [expr {$fraction * $clip}]]]
+    lassign [worst_point $model $points] recovery_error recovery_vin recovery_decision recovery_terms
+    set limit [expr {[dict get $specification recovery_error_mv] * 1e-3}]
+    if {$recovery_error + $reserve > $limit * (1 + 1e-9)} {
+        fail "recovery error [format %.3f [expr {$recovery_error * 1e3}]] mV at Vin = [format %.3f $recovery_vin] V, D = $recovery_decision after the $clip V over-range output, plus the [dict get $budget reserve_mv] mV reserve is above the [dict get $specification recovery_error_mv] mV limit"
     }
 
     # input-referred noise at every capacitor corner
@@ -531,6 +679,9 @@ proc sizing::size {inputs} {
     dict set result pair_width_drawn_um [expr {int(ceil($width - 1e-9))}]
     dict set result lengths_um $lengths
     dict set result time_left_ns [expr {$time_left * 1e9}]
+    dict set result start_fraction $start_fraction
+    dict set result ramp_step_v $ramp_step
+    dict set result recovery_step_v $recovery_step
     dict set result slewing_ns [expr {$slewing * 1e9}]
     dict set result linear_ns [expr {($time_left - $slewing) * 1e9}]
     dict set result linear_edge_v $linear_edge
@@ -550,11 +701,20 @@ proc sizing::size {inputs} {
     dict set result ratio_span_v $ratio_span
     dict set result ratio_error_pct [expr {$ratio_error * 100}]
     dict set result ratio_allowance_pct [expr {$ratio_allowance * 100}]
+    dict set result mim_mismatch_coefficient $coefficient
+    dict set result ratio_sigma_pct [dict map {corner sigma} $ratio_sigma {expr {$sigma * 100}}]
+    dict set result ratio_random_pct [expr {$ratio_random * 100}]
     dict set result worst_error_mv [expr {$worst_error * 1e3}]
     dict set result worst_vin_v $worst_vin
     dict set result worst_decision $worst_decision
     dict set result worst_terms_mv [lmap term $worst_terms {expr {$term * 1e3}}]
     dict set result residue_total_mv [expr {($worst_error + $reserve) * 1e3}]
+    dict set result recovery_clip_v $clip
+    dict set result recovery_error_mv [expr {$recovery_error * 1e3}]
+    dict set result recovery_vin_v $recovery_vin
+    dict set result recovery_decision $recovery_decision
+    dict set result recovery_terms_mv [lmap term $recovery_terms {expr {$term * 1e3}}]
+    dict set result recovery_total_mv [expr {($recovery_error + $reserve) * 1e3}]
     dict set result noise_excess $excess
     dict set result noise_uv [dict map {corner terms} $noise_terms {lmap term $terms {expr {$term * 1e6}}}]
     dict set result ota_offset_input_mv [expr {$offset_input * 1e3}]
@@ -585,7 +745,9 @@ proc sizing::render {result} {
         i_fold          [expr {[dict get $result fold_current_ua] * 1e-6}] "folding source current (A)" \
         i_branch        [expr {[dict get $result branch_current_ua] * 1e-6}] "output branch current (A)" \
         gain_swing_end  [dict get $result gain_swing_end_db]        "DC gain at the swing ends (dB)" \
-        ratio_allowance [expr {[dict get $result ratio_allowance_pct] / 100}] "Cs/Cf error allowance (fraction)" \
+        ratio_allowance [expr {[dict get $result ratio_allowance_pct] / 100}] "systematic Cs/Cf error allowance (fraction)" \
+        ratio_random    [expr {[dict get $result ratio_random_pct] / 100}] "random Cs/Cf error, 3 sigma (fraction)" \
+        start_fraction  [dict get $result start_fraction high]      "start of P2 over the previous residue, high capacitance" \
     ]
     set lines [list "* $header"]
     foreach {name value about} $params {
@@ -607,13 +769,13 @@ proc sizing::render {result} {
                 }
                 lappend lines "    \}"
             }
-            cs_pf - cf_pf - load_pf - feedback_factor - effective_load_pf - lengths_um {
+            cs_pf - cf_pf - load_pf - feedback_factor - effective_load_pf - lengths_um - ratio_sigma_pct - start_fraction {
                 lappend lines "    $key \{[dict map {name item} $value {number $item}]\}"
             }
             noise_uv {
                 lappend lines "    $key \{[dict map {name item} $value {lmap term $item {number $term}}]\}"
             }
-            worst_terms_mv {
+            worst_terms_mv - recovery_terms_mv {
                 lappend lines "    $key \{[lmap term $value {number $term}]\}"
             }
             default {

@@ -58,6 +58,80 @@ proc sizing_test::read_text {file} {
     return $text
 }
 
+proc sizing_test::write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# KIT ROOTS
+# kit_with writes a scratch copy of the kit's two model files with another
+# MIM mismatch coefficient. sized_under runs with PDK_ROOT at a given root,
+# or without PDK_ROOT for an empty one, and returns the result or the error.
+proc sizing_test::kit_with {coefficient} {
+    variable scratch
+    set source [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set root [file join $scratch kit_$coefficient]
+    set folder [file join $root sky130A libs.tech combined continuous]
+    file mkdir $folder
+    file copy -force [file join $source models_capacitors.spice] $folder
+    set text [read_text [file join $source models_global.spice]]
+    if {![regsub -line {^(\+\s*sw_mm_cmim\s*=\s*)\S+} $text "\\1$coefficient" text]} {
+        error "kit: no sw_mm_cmim line in [file join $source models_global.spice]"
+    }
+    write_text [file join $folder models_global.spice] $text
+    return $root
+}
+
+proc sizing_test::sized_under {root args} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    if {$root eq ""} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $root
+    }
+    try {
+        catch {sized {*}$args} outcome
+        return $outcome
+    } finally {
+        if {$saved eq ""} {
+            unset -nocomplain ::env(PDK_ROOT)
+        } else {
+            set ::env(PDK_ROOT) $saved
+        }
+    }
+}
+
+# MISMATCH DECK
+# Runs sizing/mim_mismatch.sp, or a scratch copy with the changes given,
+# and returns the exit status, its figures and its own error lines
+proc sizing_test::run_deck {name {changes {}}} {
+    variable root
+    variable scratch
+    set deck [file join $root sizing mim_mismatch.sp]
+    if {[llength $changes]} {
+        set text [read_text $deck]
+        lappend changes ".include stage.param" ".include [file join $root sizing stage.param]"
+        foreach {from to} $changes {
+            if {[string first $from $text] < 0} {
+                error "deck: no '$from' to change"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        set deck [file join $scratch $name.sp]
+        write_text $deck $text
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec timeout 60 ngspice -b $deck 2>@1} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    list $failed $figures [lsearch -all -inline [split $output \n] {mim_mismatch:*}]
+}
+
 # LIMITS READER
 # Reads the few TOML forms that the locked limits use: [[table]] headers,
 # and key = value with a quoted string, a number or a boolean. Any other
@@ -130,6 +204,7 @@ proc sizing_test::spec_value {limits name key} {
 proc sizing_test::limit_mismatches {limits specification} {
     set pairs {
         residue_error_mv        residue_error             max mV
+        recovery_error_mv       overload_recovery         max mV
         input_noise_uv          input_noise               max uV
         supply_current_ma       supply_current            max mA
         comparator_offset_mv    comparator_offset_high    max mV
@@ -457,23 +532,50 @@ test sizing-hand-pair "density and Cgg at gm/Id 10 from the device run" -body {
             [expr {[dict get $result input_current_ua] / [dict get $result pair_density_ua_um]}]]
 } -result {{} {}}
 
-test sizing-hand-current "input current from slewing and settling in 45.5 ns" -body {
+# Charge sharing between the next stage's Cs + Cf, which hold the previous
+# residue, and our own reset output: the comparators' units, the OTA's
+# drains and Cf in series with Cs + Cp
+test sizing-hand-fraction "start fraction from charge sharing with the next stage" -body {
+    set result $sizing_test::result
+    set comparator [expr {2.23 * (sqrt(30 / 2.0) - 0.15 + 0.245) ** 2 / 1000}]
+    set cs [dict get $result cs_pf high]
+    set cp [dict get $result cp_pf]
+    set next [expr {2 * $cs}]
+    set own [expr {8 * $comparator + 0.15 + $cs * ($cs + $cp) / (2 * $cs + $cp)}]
+    list \
+        [sizing_test::near fraction [dict get $result start_fraction high] [expr {$next / ($next + $own)}]] \
+        [sizing_test::near ramp_step [dict get $result ramp_step_v] [expr {1.1 * (1 + $next / ($next + $own))}]] \
+        [sizing_test::near recovery_step [dict get $result recovery_step_v] [expr {1.0 + 2.0 * $next / ($next + $own)}]]
+} -result {{} {} {}}
+
+test sizing-hand-current "input current from the recovery step in 45.5 ns" -body {
     set result $sizing_test::result
     set f [dict get $result feedback_factor high]
     set ceff [expr {[dict get $result effective_load_pf high] * 1e-12}]
+    set step [expr {1.0 + 2.0 * [dict get $result start_fraction high]}]
     set edge [expr {2 / ($f * 10)}]
-    set current [expr {$ceff / 45.5e-9 * ((1.1 - $edge) / 2 + log($edge / 0.3e-3) / ($f * 10))}]
+    set current [expr {$ceff / 45.5e-9 * (($step - $edge) / 2 + log($edge / 0.3e-3) / ($f * 10))}]
     list \
         [sizing_test::near current [dict get $result input_current_ua] [expr {$current * 1e6}]] \
         [sizing_test::near tau [dict get $result tau_ns] [expr {$ceff / ($f * 10 * $current) * 1e9}]] \
-        [sizing_test::near slewing [dict get $result slewing_ns] [expr {(1.1 - $edge) * $ceff / (2 * $current) * 1e9}]]
+        [sizing_test::near slewing [dict get $result slewing_ns] [expr {($step - $edge) * $ceff / (2 * $current) * 1e9}]]
 } -result {{} {} {}}
 
 test sizing-hand-settling "the error left at the sized step is the settling share" -body {
     set result $sizing_test::result
-    set error [sizing::settling_error 1.1 45.5e-9 [expr {[dict get $result tau_ns] * 1e-9}] \
+    set error [sizing::settling_error [dict get $result recovery_step_v] 45.5e-9 [expr {[dict get $result tau_ns] * 1e-9}] \
         [expr {[dict get $result slew_rate_v_us] * 1e6}] [dict get $result linear_edge_v]]
     sizing_test::near error $error 0.3e-3
+} -result {}
+
+test sizing-hand-settling-ramp "settling at the worst point starts from an opposite 1.1 V residue" -body {
+    set result $sizing_test::result
+    set tau [expr {[dict get $result tau_ns] * 1e-9}]
+    set rate [expr {[dict get $result slew_rate_v_us] * 1e6}]
+    set edge [dict get $result linear_edge_v]
+    set step [expr {0.6 + 1.1 * [dict get $result start_fraction high]}]
+    set error [expr {$edge * exp(-(45.5e-9 - ($step - $edge) / $rate) / $tau)}]
+    sizing_test::near settling [lindex [dict get $result worst_terms_mv] 1] [expr {$error * 1e3}]
 } -result {}
 
 test sizing-hand-settling-small "a step below the slewing edge settles on one pole" -body {
@@ -497,19 +599,43 @@ test sizing-hand-gain "gain at the swing ends from the 0.7 mV share at the lowes
         [dict get $result gain_swing_end_db]
 } -result {{} 72}
 
-test sizing-hand-ratio "Cs/Cf allowance from the 0.3 mV share at 0.75 V" -body {
+test sizing-hand-ratio "systematic Cs/Cf allowance from the 0.15 mV share at 0.75 V" -body {
     list [dict get $sizing_test::result ratio_span_v] [dict get $sizing_test::result ratio_allowance_pct]
-} -result {0.75 0.04}
+} -result {0.75 0.02}
 
-test sizing-hand-worst "worst point at the ramp end, terms summed there" -body {
+test sizing-hand-ratio-sigma "random Cs/Cf sigma from the kit's 4.7e-3 um, 8 units a bank" -body {
+    set result $sizing_test::result
+    list \
+        [sizing_test::near coefficient [dict get $result mim_mismatch_coefficient] 4.7e-3 1e-12] \
+        [sizing_test::near nominal [dict get $result ratio_sigma_pct nominal] [expr {100 * 4.7e-3 / 7.85 * sqrt(2 / 8.0)}]] \
+        [sizing_test::near high [dict get $result ratio_sigma_pct high] [expr {100 * 4.7e-3 / 7.945 * sqrt(2 / 8.0)}]] \
+        [sizing_test::near low [dict get $result ratio_sigma_pct low] [expr {100 * 4.7e-3 / 7.755 * sqrt(2 / 8.0)}]] \
+        [sizing_test::near random [dict get $result ratio_random_pct] [expr {300 * 4.7e-3 / 7.755 * sqrt(2 / 8.0)}]]
+} -result {{} {} {} {} {}}
+
+test sizing-hand-worst "worst point at 0.20 V with D = 1 from a threshold 50 mV early, either sign, terms summed there" -body {
     set result $sizing_test::result
     set f [dict get $result feedback_factor low]
-    set gain_error [expr {1.1 / (1 + $f * 10 ** (72 / 20.0)) * 1e3}]
+    set gain_error [expr {0.6 / (1 + $f * 10 ** (72 / 20.0)) * 1e3}]
+    set random [expr {3 * 4.7e-3 / 7.755 * sqrt(2 / 8.0) * 0.8 * 1e3}]
+    set settling [lindex [dict get $result worst_terms_mv] 1]
     list \
-        [expr {abs([dict get $result worst_vin_v])}] \
-        [sizing_test::near sum [dict get $result worst_error_mv] [expr {$gain_error + 0.3 + 0.0004 * 50 + 0.4}]] \
+        [format %.3f [expr {abs([dict get $result worst_vin_v])}]] \
+        [expr {[dict get $result worst_decision] * [dict get $result worst_vin_v] > 0}] \
+        [sizing_test::near random [lindex [dict get $result worst_terms_mv] 3] $random] \
+        [sizing_test::near sum [dict get $result worst_error_mv] [expr {$gain_error + $settling + 0.0002 * 800 + $random + 0.4}]] \
         [sizing_test::near total [dict get $result residue_total_mv] [expr {[dict get $result worst_error_mv] + 0.3}]]
-} -result {1.05 {} {}}
+} -result {0.200 1 {} {} {}}
+
+test sizing-hand-recovery "full-scale sample after the over-range output" -body {
+    set result $sizing_test::result
+    set f [dict get $result feedback_factor low]
+    set gain_error [expr {1.0 / (1 + $f * 10 ** (72 / 20.0)) * 1e3}]
+    list \
+        [format %.3f [expr {abs([dict get $result recovery_vin_v])}]] \
+        [sizing_test::near sum [dict get $result recovery_error_mv] [expr {$gain_error + 0.3 + 0.4}]] \
+        [sizing_test::near total [dict get $result recovery_total_mv] [expr {[dict get $result recovery_error_mv] + 0.3}]]
+} -result {1.000 {} {}}
 
 test sizing-hand-noise "sampled and OTA noise at nominal capacitance" -body {
     set result $sizing_test::result
@@ -537,16 +663,77 @@ test sizing-hand-offset "OTA offset, 3 sigma of the pair, at the output" -body {
 test sizing-limit-residue "reserve 1 uV past the residue limit" -body {
     set reserve [expr {2.0 - [dict get $sizing_test::result worst_error_mv] + 0.001}]
     sizing_test::refused {budget reserve_mv} $reserve
-} -match glob -result {sizing: residue error 1.352 mV at Vin = -1.050 V, D = -1, plus the * mV reserve is above the 2.0 mV limit}
+} -match glob -result {sizing: residue error 1.679 mV at Vin = -0.200 V, D = -1, plus the * mV reserve is above the 2.0 mV limit}
 
 test sizing-limit-residue-inside "reserve 1 uV inside the residue limit" -body {
     set reserve [expr {2.0 - [dict get $sizing_test::result worst_error_mv] - 0.001}]
     dict get [sizing_test::sized {budget reserve_mv} $reserve] gain_swing_end_db
 } -result 72
 
-test sizing-limit-gain-share "a gain share of 1.3 mV does not close at the ramp end" -body {
+test sizing-limit-gain-share "a gain share of 1.3 mV does not close beside the threshold" -body {
     sizing_test::refused {budget gain_mv} 1.3
-} -match glob -result {sizing: residue error * at Vin = -1.050 V, D = -1, *above the 2.0 mV limit}
+} -match glob -result {sizing: residue error * at Vin = -0.200 V, D = -1, *above the 2.0 mV limit}
+
+test sizing-limit-ratio-share "the former 0.3 mV systematic share does not close with the random term" -body {
+    sizing_test::refused {budget ratio_mv} 0.3
+} -result {sizing: residue error 1.839 mV at Vin = -0.200 V, D = -1, plus the 0.3 mV reserve is above the 2.0 mV limit}
+
+# The coefficient scales only the random term, which is largest at the
+# worst point, so the sum moves by exactly the step asked for.
+test sizing-limit-random "kit coefficient that puts the random term 1 uV past the residue limit" -body {
+    set result $sizing_test::result
+    set random [lindex [dict get $result worst_terms_mv] 3]
+    set room [expr {2.0 - [dict get $result residue_total_mv]}]
+    set coefficient [format %.12g [expr {[dict get $result mim_mismatch_coefficient] * ($random + $room + 0.001) / $random}]]
+    sizing_test::sized_under [sizing_test::kit_with $coefficient]
+} -result {sizing: residue error 1.701 mV at Vin = -0.200 V, D = -1, plus the 0.3 mV reserve is above the 2.0 mV limit}
+
+test sizing-limit-random-inside "kit coefficient that puts the random term 1 uV inside the residue limit" -body {
+    set result $sizing_test::result
+    set random [lindex [dict get $result worst_terms_mv] 3]
+    set room [expr {2.0 - [dict get $result residue_total_mv]}]
+    set coefficient [format %.12g [expr {[dict get $result mim_mismatch_coefficient] * ($random + $room - 0.001) / $random}]]
+    set total [dict get [sizing_test::sized_under [sizing_test::kit_with $coefficient]] residue_total_mv]
+    sizing_test::near total $total 1.999 1e-6
+} -result {}
+
+test sizing-random-corner "the largest sigma over the corners sets the random term, in both orders" -body {
+    set swapped [sizing_test::sized {corner mim_high} {density 2.23 offset 0.05}]
+    list \
+        [sizing_test::near low [dict get $sizing_test::result ratio_random_pct] \
+            [expr {3 * [dict get $sizing_test::result ratio_sigma_pct low]}] 1e-12] \
+        [sizing_test::near high [dict get $swapped ratio_random_pct] \
+            [expr {3 * [dict get $swapped ratio_sigma_pct high]}] 1e-12] \
+        [expr {[dict get $swapped ratio_sigma_pct high] > [dict get $swapped ratio_sigma_pct low]}]
+} -result {{} {} 1}
+
+test sizing-limit-recovery "recovery limit 1 uV below the recovery sum with the reserve" -body {
+    set limit [expr {[dict get $sizing_test::result recovery_total_mv] - 0.001}]
+    sizing_test::refused {specification recovery_error_mv} $limit
+} -match glob -result {sizing: recovery error 1.297 mV at Vin = 1.000 V, D = 1 after the 2.0 V over-range output, plus the 0.3 mV reserve is above the * mV limit}
+
+test sizing-limit-recovery-inside "recovery limit 1 uV above the recovery sum with the reserve" -body {
+    set limit [expr {[dict get $sizing_test::result recovery_total_mv] + 0.001}]
+    dict get [sizing_test::sized {specification recovery_error_mv} $limit] recovery_decision
+} -result 1
+
+# Below the clip at which the two steps are equal the ramp's step sets the
+# current, and the clip no longer moves any result. The smaller current
+# leaves the threshold points short of the budget, so these runs take a
+# systematic share of 0.075 mV.
+test sizing-recovery-step-order "the larger of the ramp and recovery steps sets the current, in both orders" -body {
+    set result $sizing_test::result
+    set fraction [dict get $result start_fraction high]
+    set equal [expr {(1.1 * (1 + $fraction) - 1.0) / $fraction}]
+    set below [sizing_test::sized {budget ratio_mv} 0.075 {recovery clip_v} [expr {$equal - 0.01}]]
+    set lower [sizing_test::sized {budget ratio_mv} 0.075 {recovery clip_v} [expr {$equal - 0.2}]]
+    set above [sizing_test::sized {budget ratio_mv} 0.075 {recovery clip_v} [expr {$equal + 0.01}]]
+    list \
+        [sizing_test::near ramp_step [dict get $below ramp_step_v] [expr {1.1 * (1 + [dict get $below start_fraction high])}]] \
+        [expr {[dict get $below input_current_ua] == [dict get $lower input_current_ua]}] \
+        [expr {[dict get $above input_current_ua] > [dict get $below input_current_ua]}] \
+        [expr {[dict get $result input_current_ua] > [dict get $above input_current_ua]}]
+} -result {{} 1 1 1}
 
 test sizing-limit-noise "switch noise 0.01 uV past the noise limit at low capacitance" -body {
     lassign [dict get $sizing_test::result noise_uv low] sampled amplifier
@@ -572,7 +759,7 @@ test sizing-limit-supply-inside "other currents 0.1 uA inside the supply limit" 
 test sizing-limit-offset "comparator offset 10 uV past the tolerance left by the OTA" -body {
     set limit [expr {[dict get $sizing_test::result offset_tolerance_left_v] * 1e3 + 0.01}]
     sizing_test::refused {specification comparator_offset_mv} $limit
-} -match glob -result {sizing: comparator offset limit * mV is not inside the 246.4 mV of RSD tolerance left by the OTA offset}
+} -match glob -result {sizing: comparator offset limit * mV is not inside the 246.8 mV of RSD tolerance left by the OTA offset}
 
 test sizing-limit-offset-inside "comparator offset 10 uV inside the tolerance left by the OTA" -body {
     set limit [expr {[dict get $sizing_test::result offset_tolerance_left_v] * 1e3 - 0.01}]
@@ -610,6 +797,32 @@ test sizing-limit-pair-length "pair length unlike the device run" -body {
 test sizing-limit-unit "a bank of 128 units is below capacitor_array's smallest unit" -body {
     sizing_test::refused {capacitors bank_units} 128
 } -match glob -result {sizing: unit capacitor side * um is outside capacitor_array's 2 to 30 um*}
+
+# MISMATCH DECK
+# 200 samples give the sigma to about 5 % (one standard error), so the
+# deck and the script must agree within 15 %.
+test sizing-deck-sigma "the mismatch run's Cs/Cf sigma against the script's at tt" -body {
+    lassign [sizing_test::run_deck committed] failed figures messages
+    set script [dict get $sizing_test::result ratio_sigma_pct nominal]
+    list $failed $messages [dict get $figures samples] \
+        [sizing_test::near bank [dict get $figures bank_model_ff] [expr {[dict get $sizing_test::result cs_pf nominal] * 1e3}] 1e-5] \
+        [sizing_test::near sigma [dict get $figures ratio_sigma_pct] $script 0.15]
+} -result {0 {} 200 {} {}}
+
+test sizing-deck-unit-dropped "a Cf bank with a unit dropped stops the mismatch run" -body {
+    lassign [sizing_test::run_deck dropped {"XF8 tf bf" "*XF8 tf bf"}] failed figures messages
+    list $failed $messages
+} -match glob -result {1 {{mim_mismatch: Cf bank mean is -12.* % off 8 units of the model}}}
+
+test sizing-deck-unit-garbled "a Cs unit without its width stops the mismatch run" -body {
+    lassign [sizing_test::run_deck garbled {"XS3 ts bs sky130_fd_pr__cap_mim_m3_1 w={c_unit_side}" "XS3 ts bs sky130_fd_pr__cap_mim_m3_1 w="}] failed figures messages
+    list $failed $messages
+} -match glob -result {1 {{mim_mismatch: Cs bank mean is * % off 8 units of the model}}}
+
+test sizing-deck-mismatch-off "a run without mismatch stops" -body {
+    lassign [sizing_test::run_deck off {MC_MM_SWITCH=1 MC_MM_SWITCH=0}] failed figures messages
+    list $failed $messages
+} -result {1 {{mim_mismatch: no mismatch, sigma 0 %}}}
 
 # MISSING AND GARBLED INPUTS
 test sizing-input-missing "a missing share" -body {
@@ -651,6 +864,53 @@ test sizing-input-rows-short "a device row without its Cgg" -body {
 test sizing-input-rows-order "device rows out of order" -body {
     sizing_test::refused {input_device rows} {{0.6 12.3 1.82} {0.4 13.4 1.81}}
 } -match glob -result {sizing: input 'input_device rows' row '0.4 13.4 1.81' must have a higher density*}
+
+test sizing-input-clip-missing "a missing clip level" -body {
+    sizing_test::without {recovery clip_v}
+} -result {sizing: input 'recovery clip_v' is missing}
+
+test sizing-input-clip-garbled "a clip level with its unit written in" -body {
+    sizing_test::refused {recovery clip_v} 2.0V
+} -result {sizing: input 'recovery clip_v' is '2.0V', not a number}
+
+test sizing-input-kit-name "a kit name that leaves its folder" -body {
+    sizing_test::refused {kit name} ../sky130A
+} -result {sizing: input 'kit name' is '../sky130A', not a folder name}
+
+# KIT MODELS
+test sizing-kit-no-root "PDK_ROOT not set" -body {
+    sizing_test::sized_under ""
+} -result {sizing: PDK_ROOT is not set, and the MIM mismatch coefficient is read from the kit under it}
+
+test sizing-kit-unknown "a kit that is not under PDK_ROOT" -body {
+    sizing_test::refused {kit name} nokit
+} -result "sizing: no kit model file [file join $::env(PDK_ROOT) nokit libs.tech combined continuous models_capacitors.spice]"
+
+test sizing-kit-no-global "a kit without its global model file" -body {
+    sizing_test::sized_under [file join $sizing_test::cases sizing_kit] {kit name} no_global
+} -match glob -result {sizing: no kit model file */sizing_kit/no_global/libs.tech/combined/continuous/models_global.spice}
+
+test sizing-kit-no-coefficient "a global model file without the coefficient" -body {
+    sizing_test::sized_under [file join $sizing_test::cases sizing_kit] {kit name} no_coefficient
+} -match glob -result {sizing: kit model file */no_coefficient/*/models_global.spice sets no sw_mm_cmim, the mismatch coefficient of sky130_fd_pr__cap_mim_m3_1}
+
+test sizing-kit-garbled "a coefficient with a letter O in its exponent" -body {
+    sizing_test::sized_under [file join $sizing_test::cases sizing_kit] {kit name} garbled
+} -match glob -result {sizing: sw_mm_cmim in */garbled/*/models_global.spice is '4.700e-O3', not a positive number}
+
+test sizing-kit-twice "a coefficient given twice" -body {
+    sizing_test::sized_under [file join $sizing_test::cases sizing_kit] {kit name} twice
+} -match glob -result {sizing: kit model file */twice/*/models_global.spice sets sw_mm_cmim 2 times}
+
+test sizing-kit-no-term "a MIM model without its mismatch term" -body {
+    sizing_test::sized_under [file join $sizing_test::cases sizing_kit] {kit name} no_term
+} -match glob -result {sizing: sky130_fd_pr__cap_mim_m3_1 in */no_term/*/models_capacitors.spice has no mismatch term of the form k / sqrt(wc * lc * mult)}
+
+test sizing-kit-read "the coefficient is read from the kit, not from the inputs" -body {
+    set result [sizing_test::sized_under [sizing_test::kit_with 2.35e-3]]
+    list [dict get $result mim_mismatch_coefficient] \
+        [sizing_test::near random [dict get $result ratio_random_pct] [expr {[dict get $sizing_test::result ratio_random_pct] / 2}]]
+} -result {0.00235 {}}
 
 test sizing-inputs-file-garbled "an inputs file that does not parse" -body {
     sizing::load_inputs [file join $sizing_test::cases sizing_garbled_inputs.tcl]
