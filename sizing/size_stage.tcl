@@ -77,16 +77,21 @@ proc sizing::fail {message} {
     return -code error -errorcode {SIZING} "sizing: $message"
 }
 
-# INPUTS
-# The inputs file runs in its own interpreter, so a garbled file can
-# neither leave procs behind nor reach the caller's variables.
-proc sizing::load_inputs {file} {
+proc sizing::read_file {file kind} {
     if {![file isfile $file]} {
-        fail "no inputs file $file"
+        fail "no $kind file $file"
     }
     set channel [open $file]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# INPUTS
+# The inputs file runs in its own interpreter, so a garbled file can
+# neither leave procs behind nor reach the caller's variables.
+proc sizing::load_inputs {file} {
+    set text [read_file $file inputs]
     set child [interp create -safe]
     try {
         if {[catch {interp eval $child $text} message]} {
@@ -283,14 +288,8 @@ proc sizing::kit_folder {inputs} {
 
 # lines without comments
 proc sizing::read_spice {file} {
-    if {![file isfile $file]} {
-        fail "no kit model file $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [read_file $file "kit model"] \n] {
         if {[string index [string trimleft $line] 0] eq "*"} continue
         regsub {;.*$} $line "" line
         lappend lines $line
