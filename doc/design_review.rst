@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design review of the stage plan found fourteen faults in the plan of the stage. Five concern ordinary operation, five concern limits and mode changes, and four concern the budgets. Two of them are critical: the ff drain-to-well current of the PMOS cascodes and the CI time. The plan was changed for each one, as stated in the architecture of the stage. The figures in the table are the review's own, from reading, hand calculation and short ngspice runs on single devices and on the bare sampling network. None of them comes from a run of this project.
+The design review of the stage plan found fourteen faults in the plan of the stage. Five concern ordinary operation, five concern limits and mode changes, and four concern the budgets. Two of them are critical: the ff drain-to-well current of the PMOS cascodes and the CI time. A second review of the stage's build plan found five more (S1 to S5), two of them critical: the CI time of the stage benches and the next stage's load memory. The plan was changed for each one, as stated in the architecture of the stage. The figures in the Failing case column are the reviews' own, from reading, hand calculation and short ngspice runs on single devices and on the bare sampling network. None of them comes from a run of this project.
 
-The six primitives are built and signed off alone, but nothing of the stage is. The test that covers most findings is therefore not built yet, and the table names the pending rows that hold it. We update a row when its test lands. The last row is case 7.1 from a second review of the plan.
+The six primitives are built and signed off alone, and the sizing script exists, but nothing of the stage is. The test that covers most findings is therefore not built yet, and the table names the pending rows that hold it. We update a row when its test lands. Case 7.1 comes from an issue filed against the plan.
 
 Findings
 --------
@@ -31,7 +31,7 @@ Findings
      - The residue terms summed to exactly 2.0 mV. At tt with Vin = +0.2625 V, D = +1 and Cs/Cf 0.1 % high, the ratio term alone gives 0.74 mV against its 0.3 mV.
      - major
      - The budget keeps a 0.3 mV reserve and takes the sum at the worst input point. The stage's own ratio is held to 0.04 % (with B3).
-     - Not built yet. The sizing script's budget waits on ``plan:sizing:error_model``. The stage ratio check reads the stage's extracted netlist and waits with it on ``plan:stage:layout``. The array itself is built (see B3).
+     - The sizing script keeps the reserve and sums the terms at every input point of the ramp. With the random Cs/Cf term of S4 the worst point is Vin = ±0.20 V with D = ±1, at 1.679 mV, and 1.979 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). The stage ratio check reads the stage's extracted netlist and waits on ``plan:checks:stage_capacitor_ratio`` and ``plan:stage:layout``. The array itself is built (see B3).
    * - O4
      - Removing one contact of a multi-strip tail leaves the net whole. Widening one finger of ten by 0.5 um moves the merged width by 0.5 %, inside the 1 % that LVS allows.
      - minor
@@ -56,7 +56,7 @@ Findings
      - Settling was sized at 27 C. With a constant IBIAS, gm/Id of the input device falls from 15 at -40 C to 9.6 at 125 C, so at ss, 125 C with high MIM capacitance tau grows to 6.4 to 6.9 ns and the error to 2.2 to 2.7 mV.
      - major
      - gm is sized at 125 C with high capacitance and the real Cp (about 1.6 mS, 170 uA per input device). The crossings add ss and ff at 125 C, 3.0 V, high capacitance.
-     - Not built yet. ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:*`` and ``plan:sizing:error_model``. The crossing runs wait on ``plan:crossings:stage``.
+     - The sizing script sizes gm at 125 C with the high MIM corner and the pair's own Cp, now 1.92 mS and 191.6 uA per input device after S2 (``tclsh sizing/size_stage.tcl``, 2026-12-20). ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:*`` and ``plan:stage:ota``. The crossing runs wait on ``plan:crossings:stage``.
    * - R4
      - The CMFB node touches only capacitors and gates, so ngspice finds no operating point and the node starts at 0 V with the sinks off. With Cr/Cc of 1/4 the common mode needs 23 to 25 cycles, so the first 8 to 25 ramp levels and most of a 20-cycle supply average would measure start-up.
      - major
@@ -81,12 +81,37 @@ Findings
      - The locked ``capacitor_ratio`` row allows 0.1 %, which costs 0.74 mV of residue error on the ramp against a share of 0.3 mV. That share is 0.04 %, about 0.4 fF on 1 pF or two to four asymmetric metal crossings.
      - minor
      - An own check holds the stage's extracted Cs/Cf to 0.04 %. The top-plate routes are kept symmetric to both banks.
-     - The ``capacitor_ratio`` row holds on the stage's own array (cap_stage) at -0.007 % to -0.001 % (whole primitives run of 2026-12-20), inside 0.04 %. The own check on the stage's extracted netlist waits on ``plan:stage:layout``, and the residue agreement on ``plan:proof:residue_agreement``.
+     - The ``capacitor_ratio`` row holds on the stage's own array (cap_stage) at -0.007 % to -0.001 % (whole primitives run of 2026-12-20). The sizing script has since halved the systematic allowance to 0.02 % to make room for the random term of S4, and cap_stage is inside that too. The own check on the stage's extracted netlist waits on ``plan:checks:stage_capacitor_ratio`` and ``plan:stage:layout``, and the residue agreement on ``plan:proof:residue_agreement``.
    * - B4
      - .noise on an nfet_g5v0d10v5 switch into 1 pF gave 40.6 uV at tt and 16.8 uV at ss_cold against 64 uV and 57 uV for kT/C, so the P2 on-switches nearly vanish from the figure.
      - minor
      - The noise bench adds their noise by hand from the extracted on-resistance. The OTA term is compared once with .noise on the ``ota`` cell alone.
      - Not built yet. ``noise.input_uv`` and the comparison wait on ``mdac:*`` and ``plan:stage:ota``.
+   * - S1
+     - A one-thread probe of 270 thick-oxide transistors took 4.2 s per clock cycle at default tolerances and 8.6 s at reltol = 1e-4. The stage benches as written simulate about 265 cycles per corner, so the five corners alone need 90 to 190 core-minutes against the 40 budgeted, and every spec fault that reruns the residue costs 5 to 10 more per corner.
+     - critical
+     - The stage issue measures the schematic stage's cost per cycle first and rebuilds the budget from it. CI runs short forms: the CMFB node pre-settled, a residue form with the levels that carry the budget and the over-range pair, the shortest coherent record that judges the SNDR, and the spec faults on the short residue deck. The comparator rows stay on the ``comparator`` cell and the logic cells get their own line. A measured total past 60 minutes on 2 cores cuts bench work, never a limit.
+     - The CI budget note (doc/ci_budget.rst), measured at every landing. The stage's own cost per cycle waits on ``mdac:*`` and ``plan:stage:layout``.
+   * - S2
+     - At the start of P2 the next stage's input switches close onto OUTP and OUTN while its Cs and Cf still hold our previous residue, and charge sharing (1.97 pF against 0.94 pF) starts our output at about 0.68 times it. In the over-range row at ss_hot (previous +2.0 V, next -1.0 V) the output must move 2.36 V, slewing takes 19.7 ns and the error at 45.5 ns is 1.70 mV, 2.27 mV with the gain term. A fixed capacitor load has no memory, so no planned run could see it.
+     - critical
+     - Every stage bench loads the outputs with a copy of the stage's own input network clocked in the opposite phase. The sizing's slewing model starts from 0.68 times a previous residue of opposite sign, and from the clip level for the over-range case. ``ota_step_error`` runs from -0.75 V to +1.1 V.
+     - The sizing script derives the start fraction from its own capacitances, (Cs + Cf) / Ceff = 0.679 at the high MIM corner, and sizes the OTA for the largest step, 2.358 V after an over-range input. The input device current rises from 141.4 uA to 191.6 uA (+35.5 %) and the OTA from 0.636 mA to 0.862 mA. The recovery sample sums to 1.297 mV, 1.597 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). ``ota_step_error``, ``residue.error_mv`` and ``residue.recovery_error_mv`` with the real load wait on ``plan:stage:ota`` and ``mdac:*``.
+   * - S3
+     - The comparator starts deciding when P1 falls and needs about 3 ns, and until then its SR latch shows the old decision, so logic that latches at the end of P1 applies the previous D for the whole of P2. After an over-range +1 a new -1.0 V input targets -3.0 V and clips, about 1 V of error, and at 4.77 MHz the SNDR collapses. The stepped ramp hides it, because its levels are 52.5 mV apart.
+     - major
+     - The comparator gets a ready output (both latch outputs have left reset). The decision logic connects Cs across from the start of P2, applies the code when ready is asserted, holds it to the end of P2 and clears it in P1.
+     - Not built yet. The decision-logic testbench (a previous +1 followed by -1, ready at 0.5, 3 and 10 ns after P1 falls, applied code and break before make) waits on ``plan:stage:decision_logic`` and ``plan:stage:comparators``.
+   * - S4
+     - The kit gives cap_mim_m3_1 a random mismatch of 4.7e-3 / sqrt(W L), 0.060 % per 7.7 um unit and 0.030 % on an 8-unit Cs/Cf. At 3 sigma and \|Vin - D Vref\| = 0.80 V this adds 0.72 to 0.79 mV, and the worst point of the budget rose from 1.16 mV to 2.18 to 2.25 mV with the reserve.
+     - major
+     - The sizing script adds the 3-sigma random ratio from the kit's coefficient and the drawn unit at every input point, and re-closes by tightening its own allowances or adding units, never by moving 2 mV. The stage's own Cs/Cf check holds the systematic ratio plus the random term to the share. ``make characterise`` runs the residue near the thresholds on mismatch samples at tt.
+     - The sizing script reads the coefficient (4.7e-3 um) from the kit's model files and adds 3 sigma = 0.0909 % (sigma 0.0303 % at the low MIM corner), 0.727 mV at the worst point. A 200-sample fixed-seed ngspice run of two 8-unit banks gives sigma 0.0295 % against the script's 0.0299 % nominal (``ngspice -b sizing/mim_mismatch.sp``, 2026-12-20). The budget re-closes at 1.979 mV with the reserve by halving the systematic allowance to 0.02 % (``tclsh sizing/size_stage.tcl``). The stage check waits on ``plan:checks:stage_capacitor_ratio`` and the mismatch residue run on ``plan:crossings:stage``.
+   * - S5
+     - The common-mode loop lies wholly inside ``ota``, so no net of it can be split for a probe on the extracted cell, and an ideal loop forced onto the CMFB node returns the bench's loop. The row named no phase, yet P1 (outputs shorted, about 0.3 pF per side) has 8 to 10 times less load than P2, which pushes the crossover toward the pole at the sinks' cascode node near 400 MHz.
+     - major
+     - The CMFB control node leaves ``ota`` as two ports, CMFB_OUT and CMFB_IN, joined in mdac_stage and in every bench but the common-mode loop-gain bench, whose DC point is held by a servo acting below about 1 Hz. The margin is measured in P2 at the low load and in P1 with the outputs shorted and the P1 load, and compared once with the overshoot of a common-mode step with the SC CMFB.
+     - Not built yet. ``ota_cm_phase_margin`` in both phases waits on ``plan:stage:ota`` and ``plan:stage:cmfb``.
    * - 7.1
      - The 3.6 V end of the supply range is never simulated. Every crossing with a stated supply is at 3.0 V and every locked corner at 3.3 V, yet the ff drain-to-well current (0.4 % to 5 % over 0.8 V of source-drain voltage) grows about 2.6 times for 0.3 V. With own wells the upper branch is as low as 3.4 Mohm at ff, and 72 dB at 1.6 mS needs 2.5 Mohm for both branches in parallel.
      - not stated
