@@ -10,6 +10,8 @@ namespace eval kiesel {
         {cascode_l     length  0         {0 20.0}}
         {cascode_body  choice  auto      {auto common own}}
         {pattern       choice  centroid  {centroid interdigitated}}
+        {taps          choice  off       {off on}}
+        {reference     choice  diode     {diode none}}
         {bus_width     length  0.5       {0.32 5.0}}
         {ring_width    length  0.5       {0.41 5.0}}
         {ring_pitch    length  0.5       {0.36 5.0}}
@@ -42,7 +44,7 @@ proc kiesel::mirror_rule {name} {
 # FINGER ORDER
 # Fingers come in pairs around a drain strip, so that neighbouring devices
 # share a source strip. Returns one device index per finger.
-proc kiesel::mirror_order {fingers pattern} {
+proc kiesel::mirror_order {fingers pattern {names {}}} {
     set pairs [lmap count $fingers {expr {$count / 2}}]
     set order {}
     if {$pattern eq "interdigitated"} {
@@ -59,6 +61,9 @@ proc kiesel::mirror_order {fingers pattern} {
     # centroid: one half mirrored, an odd pair count takes the centre
     set odd [lsearch -all [lmap count $pairs {expr {$count % 2}}] 1]
     if {[llength $odd] > 1} {
+        if {[llength $names]} {
+            set odd [lmap device $odd {lindex $names $device}]
+        }
         fail current_mirror "parameter 'pattern' is centroid, but devices [join $odd {, }] have odd pair counts and only one can take the centre"
     }
     set left [lmap count $pairs {expr {$count / 2}}]
@@ -119,25 +124,38 @@ proc kiesel::current_mirror {parameters} {
     if {$type eq "n" && $cascode_body eq "own"} {
         fail current_mirror "parameter 'cascode_body' is own, which an NMOS on the substrate can't have"
     }
+    if {$taps eq "on" && $cascode eq "off"} {
+        fail current_mirror "parameter 'taps' is on, which needs cascode on"
+    }
     if {$rail eq "auto"} {
         set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     }
     set outputs [lmap index [range [llength $ratios]] {string cat OUT [expr {$index + 1}]}]
-    if {$rail in [concat REF BIAS $outputs]} {
+    set tap_ports [expr {$taps eq "on" ? [lmap index [range [llength $ratios]] {string cat TAP [expr {$index + 1}]}] : {}}]
+    if {$rail in [concat REF BIAS $outputs $tap_ports]} {
         fail current_mirror "parameter 'rail' is '$rail', a net of the mirror"
     }
     dict set values rail $rail
     dict set values cascode_body $cascode_body
 
+    # DEVICES
+    # Device 0 is the reference and device k drives OUTk. Without a
+    # reference the row holds the outputs alone.
+    set labels [range [expr {[llength $ratios] + 1}]]
     set fingers [concat [list $unit_fingers] [lmap ratio $ratios {expr {$ratio * $unit_fingers}}]]
-    set order [mirror_order $fingers $pattern]
-    set devices [llength $fingers]
     set drains [concat REF $outputs]
+    if {$reference eq "none"} {
+        set labels [lrange $labels 1 end]
+        set fingers [lrange $fingers 1 end]
+        set drains $outputs
+    }
+    set order [mirror_order $fingers $pattern $drains]
+    set devices [llength $fingers]
     # without cascodes REF's drain strips get a bus of their own, joined to the gate bus
     if {$cascode eq "on"} {
-        set middles [lmap index [range $devices] {string cat MID $index}]
+        set middles [lmap label $labels {expr {$taps eq "on" && $label > 0 ? "TAP$label" : "MID$label"}}]
     } else {
-        set middles [concat REF_DRAIN $outputs]
+        set middles [lmap label $labels {expr {$label == 0 ? "REF_DRAIN" : "OUT$label"}}]
     }
     set sources [lrepeat $devices $rail]
     set ring_tap [expr {$type eq "n" ? "p" : "n"}]
@@ -146,6 +164,7 @@ proc kiesel::current_mirror {parameters} {
     new_cell $name
     set lines {}
     set joins {}
+    set cell_top 0
 
     # BOTTOM ROW
     # Gates on REF. The end dummies have both strips on the rail, so they are shorted.
@@ -177,7 +196,7 @@ proc kiesel::current_mirror {parameters} {
     if {$cascode eq "on"} {
         set base [expr {$bottom_top + 2 * ($clearance + $ring_width) + [mirror_rule well_gap]}]
         set x 0
-        foreach device [range $devices] {
+        foreach device [range $devices] label $labels {
             set count [lindex $fingers $device]
             set middle [lindex $middles $device]
             set drain [lindex $drains $device]
@@ -194,16 +213,17 @@ proc kiesel::current_mirror {parameters} {
             set island_end [dict get $island end]
             set body [expr {$cascode_body eq "own" ? $middle : $rail}]
             for {set finger 1} {$finger <= $count} {incr finger} {
-                lappend lines [mos_line C$device.$finger $drain BIAS $middle $body $type $w $cascode_l]
+                lappend lines [mos_line C$label.$finger $drain BIAS $middle $body $type $w $cascode_l]
             }
-            lappend lines [mos_line CDUMMY$device.1 $middle BIAS $middle $body $type $w $cascode_l]
-            lappend lines [mos_line CDUMMY$device.2 $middle BIAS $middle $body $type $w $cascode_l]
+            lappend lines [mos_line CDUMMY$label.1 $middle BIAS $middle $body $type $w $cascode_l]
+            lappend lines [mos_line CDUMMY$label.2 $middle BIAS $middle $body $type $w $cascode_l]
 
             set island_right [expr {$x + $island_end}]
             if {$cascode_body eq "own"} {
                 set island_inner [list [expr {$x - $clearance}] [expr {$base_y + $local_bottom - $clearance}] \
                     [expr {$island_right + $clearance}] [expr {$bias_low + $bus_width + $clearance}]]
-                draw_guard_ring $island_inner n $middle $ring_width $ring_pitch
+                set outer [draw_guard_ring $island_inner n $middle $ring_width $ring_pitch]
+                set cell_top [expr {max($cell_top, [lindex $outer 3])}]
                 # the ring's net is the island's middle bus
                 lassign [dict get $local $middle] layer low high
                 paint m2 [expr {$x - $clearance - $ring_width}] [expr {$base_y + $low}] $x [expr {$base_y + $high}]
@@ -214,7 +234,8 @@ proc kiesel::current_mirror {parameters} {
             # local buses run to the straps after the island
             set strap [expr {$island_right + [mirror_rule strap_pitch]}]
             set joined [list $middle $middle]
-            if {$device == 0} {
+            dict set tap_strap $middle [list $strap [expr {$base_y + [lindex [dict get $local $middle] 1]}]]
+            if {$label == 0} {
                 lappend joined REF $drain
             }
             foreach {bottom_net island_net} $joined {
@@ -233,7 +254,7 @@ proc kiesel::current_mirror {parameters} {
         }
         paint m2 0 $bias_low [expr {$x - [mirror_rule well_gap]}] [expr {$bias_low + $bus_width}]
         set top_of_all [expr {$bias_low + $bus_width + ($cascode_body eq "own" ? $clearance + $ring_width : 0)}]
-    } else {
+    } elseif {$reference eq "diode"} {
         lappend joins [list REF_DRAIN {*}[lrange [dict get $buses REF] 1 2] 0 [expr {$row_end + $clearance + $ring_width + [mirror_rule strap_pitch]}]]
         set right_edge [expr {$row_end + $clearance + $ring_width + 2 * [mirror_rule strap_pitch]}]
     }
@@ -262,7 +283,8 @@ proc kiesel::current_mirror {parameters} {
     } else {
         set inner [list -$clearance [expr {$bottom - $clearance}] [expr {$right_edge + $clearance}] [expr {$top_of_all + $clearance}]]
     }
-    draw_guard_ring $inner $ring_tap $rail $ring_width $ring_pitch
+    set outer [draw_guard_ring $inner $ring_tap $rail $ring_width $ring_pitch]
+    set cell_top [expr {max($cell_top, [lindex $outer 3])}]
     lassign [dict get $buses $rail] layer low high
     paint m2 [expr {-$clearance - $ring_width}] $low 0 $high
     via_stack [expr {-$clearance - $ring_width / 2}] [expr {($low + $high) / 2}] via1
@@ -284,11 +306,21 @@ proc kiesel::current_mirror {parameters} {
             port $net m2 [expr {$middle_x - 100}] $low [expr {$middle_x + 100}] $high
         }
     }
+
+    # TAPS
+    # Each tap's strap runs on up to the top edge in metal 3, where no
+    # other net lies, and is labelled there.
+    foreach net $tap_ports {
+        lassign [dict get $tap_strap $net] strap low
+        set strap_right [expr {$strap + [mirror_rule strap_width]}]
+        paint m3 $strap $low $strap_right $cell_top
+        port $net m3 $strap [expr {$cell_top - [mirror_rule strap_width]}] $strap_right $cell_top
+    }
     lassign [dict get $buses $rail] layer low high
     port $rail m2 [expr {$middle_x - 100}] $low [expr {$middle_x + 100}] $high
     save_cell $name $folder
 
-    set ports [concat REF [expr {$cascode eq "on" ? "BIAS" : ""}] $outputs [list $rail]]
+    set ports [concat REF [expr {$cascode eq "on" ? "BIAS" : ""}] $outputs $tap_ports [list $rail]]
     write_subckt [file join $folder schematic] $name $ports $lines
     return $values
 }

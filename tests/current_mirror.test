@@ -121,6 +121,13 @@ proc mirror_test::subcircuit_lines {name pattern} {
     return [lsearch -all -inline -glob $lines $pattern]
 }
 
+# Devices are labelled 0 for the reference and k for OUTk. Without a
+# reference the labels start at 1.
+proc mirror_test::labels {ratios reference} {
+    set first [expr {$reference eq "none" ? 1 : 0}]
+    return [lrange [kiesel::range [expr {[llength $ratios] + 1}]] $first end]
+}
+
 # Devices per group: the bottom row with its dummies, then each island
 proc mirror_test::device_tally {name} {
     set tally {}
@@ -130,15 +137,57 @@ proc mirror_test::device_tally {name} {
     return $tally
 }
 
-proc mirror_test::expected_tally {unit_fingers ratios cascode} {
+proc mirror_test::expected_tally {unit_fingers ratios cascode reference} {
     set fingers [concat [list $unit_fingers] [lmap ratio $ratios {expr {$ratio * $unit_fingers}}]]
+    if {$reference eq "none"} {
+        set fingers [lrange $fingers 1 end]
+    }
     set tally [list bottom [expr {[tcl::mathop::+ {*}$fingers] + 2}]]
     if {$cascode} {
-        foreach count $fingers device [kiesel::range [llength $fingers]] {
-            dict set tally island$device [expr {$count + 2}]
+        foreach count $fingers label [labels $ratios $reference] {
+            dict set tally island$label [expr {$count + 2}]
         }
     }
     return $tally
+}
+
+# Drain nets of the bottom row in finger order, dummies left out
+proc mirror_test::bottom_drains {name} {
+    return [lmap line [subcircuit_lines $name XM*] {lindex $line 1}]
+}
+
+# Fingers per drain net: the middle net of each cascoded device, which is
+# TAPk for a tapped output, or else the reference and output nets.
+proc mirror_test::expected_drains {unit_fingers ratios cascode taps reference} {
+    set drains {}
+    foreach label [labels $ratios $reference] {
+        set ratio [expr {$label == 0 ? 1 : [lindex $ratios $label-1]}]
+        if {$cascode} {
+            set net [expr {$taps && $label > 0 ? "TAP$label" : "MID$label"}]
+        } else {
+            set net [expr {$label == 0 ? "REF" : "OUT$label"}]
+        }
+        dict set drains $net [expr {$ratio * $unit_fingers}]
+    }
+    return $drains
+}
+
+proc mirror_test::drain_tally {name} {
+    set tally {}
+    foreach net [bottom_drains $name] {
+        dict incr tally $net
+    }
+    return $tally
+}
+
+# nets whose mean finger position is off the row centre
+proc mirror_test::off_centre_nets {drains} {
+    set centre [expr {([llength $drains] - 1) / 2.0}]
+    return [lmap net [lsort -unique $drains] {
+        set places [lsearch -all -exact $drains $net]
+        if {abs([tcl::mathop::+ {*}$places] / double([llength $places]) - $centre) < 1e-9} continue
+        set net
+    }]
 }
 
 # device lines with another model, W or L than the row they belong to
@@ -152,16 +201,64 @@ proc mirror_test::odd_sizes {name type w l cascode_l} {
 }
 
 # Bottom bodies are on the rail. Cascode bodies are on the rail, or on the
-# island's own MIDk with own wells.
-proc mirror_test::odd_bodies {name rail own} {
+# island's own middle net with own wells, which is TAPk on a tapped output.
+proc mirror_test::odd_bodies {name rail own taps} {
     return [lmap line [subcircuit_lines $name X*] {
         set body $rail
         if {$own && [regexp {^XC(?:DUMMY)?(\d+)\.} $line -> device]} {
-            set body MID$device
+            set body [expr {$taps && $device > 0 ? "TAP$device" : "MID$device"}]
         }
         if {[lindex $line 4] eq $body} continue
         set line
     }]
+}
+
+# EXTRACTION
+# The cell is read back from its GDS and extracted with Magic. Returns the
+# labelled ports, the count of unlabelled nodes and a tally of devices by
+# their nets, with source and drain sorted and every unlabelled node read
+# as ?.
+proc mirror_test::extracted {name} {
+    variable folder
+    set scratch [file join $folder extract]
+    file mkdir $scratch
+    set netlist [file join $scratch $name.spice]
+    file delete -force $netlist [file join $scratch $name.ext]
+    load mirror_test_scratch -silent
+    catch {cellname delete $name}
+    gds read [file join $folder gds $name.gds]
+    if {[cellname list exists $name] ne $name} {
+        error "[file join $folder gds $name.gds] holds no cell $name"
+    }
+    load $name -silent
+    extract path $scratch
+    try {
+        extract all
+    } finally {
+        extract path none
+    }
+    ext2spice lvs
+    ext2spice -p $scratch -o $netlist
+
+    set channel [open $netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+    set ports [lrange [lindex [lsearch -all -inline -glob $lines .subckt*] 0] 2 end]
+    set unlabelled {}
+    set tally {}
+    foreach line [lsearch -all -inline -glob $lines X*] {
+        set nets [lmap net [lrange $line 1 4] {
+            if {[string match *#* $net]} {
+                lappend unlabelled $net
+                set net ?
+            }
+            set net
+        }]
+        lassign $nets drain gate source body
+        dict incr tally "[lsort [list $drain $source]] $gate $body"
+    }
+    set tally [lsort [lmap {key count} $tally {string cat $key " " $count}]]
+    return [list [lsort $ports] [llength [lsort -unique $unlabelled]] $tally]
 }
 
 # LIMITS
@@ -209,11 +306,27 @@ foreach {test key value} {
     mirror-rail-on-output               rail          OUT1
     mirror-name-leading-digit           name          1bad
     mirror-type-unknown                 type          x
+    mirror-taps-unknown                 taps          yes
+    mirror-reference-unknown            reference     mirror
 } {
     test $test "current_mirror rejects $key $value" \
         -body [list kiesel::current_mirror [mirror_test::parameters $key $value]] \
         -returnCodes error -match glob -result "current_mirror: *'$key'*"
 }
+
+# FORBIDDEN COMBINATIONS
+test mirror-taps-without-cascode "taps need the cascode" -body {
+    kiesel::current_mirror [mirror_test::parameters taps on cascode off]
+} -returnCodes error -match glob -result {current_mirror: parameter 'taps' is on, which needs cascode on}
+
+test mirror-rail-on-tap "the rail can't take a tap's name" -body {
+    kiesel::current_mirror [mirror_test::parameters taps on rail TAP2]
+} -returnCodes error -match glob -result {current_mirror: *'rail'*}
+
+test mirror-rail-tap-name-without-taps "without taps the name TAP2 is free for the rail" -body {
+    kiesel::current_mirror [mirror_test::parameters name mirror_test_tap_rail rail TAP2]
+    mirror_test::subcircuit_lines mirror_test_tap_rail .subckt*
+} -result {{.subckt mirror_test_tap_rail REF BIAS OUT1 OUT2 TAP2}}
 
 test mirror-unknown-key "current_mirror rejects a key outside its schema" -body {
     kiesel::current_mirror [mirror_test::parameters width 2]
@@ -222,7 +335,11 @@ test mirror-unknown-key "current_mirror rejects a key outside its schema" -body 
 # Unit fingers 2 give the reference and a ratio 1 output one pair each.
 test mirror-centroid-two-odd-pairs "centroid can't centre two odd pair counts" -body {
     kiesel::current_mirror [mirror_test::parameters unit_fingers 2 ratios 1 pattern centroid]
-} -returnCodes error -match glob -result {current_mirror: *'pattern'*centre*}
+} -returnCodes error -match glob -result {current_mirror: *'pattern'*REF, OUT1*centre*}
+
+test mirror-centroid-two-odd-outputs "without a reference the odd pair counts are named by output" -body {
+    kiesel::current_mirror [mirror_test::parameters unit_fingers 2 ratios {2 1 3} reference none]
+} -returnCodes error -match glob -result {current_mirror: *'pattern'*OUT2, OUT3*centre*}
 
 # FINGER ORDER
 test mirror-order-two-odd-pairs "centroid order of {2 2} fails on the centre" -body {
@@ -250,6 +367,18 @@ foreach fingers {{4 4 8} {2 4 4} {6 4 8} {4 8 8 8} {8 4 4 12} {2 32} {20 20 20} 
 # DRAWN MIRRORS
 # cases: name, parameters, rail, own wells, cascode length in um
 set mirror_cases {
+    mirror_test_p_taps {type p w 2 l 1 ratios {1 1} unit_fingers 4 taps on}
+        VDD 1 1
+    mirror_test_n_taps {type n w 2 l 1 ratios {2 1} unit_fingers 4 taps on pattern interdigitated}
+        VSS 0 1
+    mirror_test_p_taps_common {type p w 2 l 1 ratios {1 2} unit_fingers 4 taps on cascode_body common}
+        VDD 0 1
+    mirror_test_n_sink {type n w 2 l 1 ratios {1 2} unit_fingers 4 reference none}
+        VSS 0 1
+    mirror_test_p_sink_taps {type p w 2 l 1 ratios {2 1 1} unit_fingers 4 reference none taps on}
+        VDD 1 1
+    mirror_test_n_sink_plain {type n w 2 l 1 ratios {1 3} unit_fingers 2 reference none cascode off pattern interdigitated}
+        VSS 0 1
     mirror_test_n_cascode {type n w 2 l 1 cascode_l 0.5 ratios {1 2} unit_fingers 4}
         VSS 0 0.5
     mirror_test_p_own {type p w 2 l 1 ratios {2 1} unit_fingers 4}
@@ -261,9 +390,13 @@ set mirror_cases {
 }
 
 foreach {name given rail own cascode_l} $mirror_cases {
-    set cascode [expr {[dict get [dict merge {cascode on} $given] cascode] eq "on"}]
+    set given_all [dict merge {cascode on taps off reference diode pattern centroid} $given]
+    set cascode [expr {[dict get $given_all cascode] eq "on"}]
+    set taps [expr {[dict get $given_all taps] eq "on"}]
+    set reference [dict get $given_all reference]
     set ratios [dict get $given ratios]
     set outputs [lmap index [kiesel::range [llength $ratios]] {string cat OUT [expr {$index + 1}]}]
+    set tap_nets [expr {$taps ? [lmap index [kiesel::range [llength $ratios]] {string cat TAP [expr {$index + 1}]}] : {}}]
 
     test $name-drc-clean "$name draws clean in full DRC" -body {
         kiesel::current_mirror [mirror_test::parameters name $name {*}$given]
@@ -278,20 +411,59 @@ foreach {name given rail own cascode_l} $mirror_cases {
 
     test $name-subcircuit-ports "$name ports" -body {
         mirror_test::subcircuit_lines $name .subckt*
-    } -result [list [join [concat .subckt $name REF [expr {$cascode ? "BIAS" : ""}] $outputs $rail]]]
+    } -result [list [join [concat .subckt $name REF [expr {$cascode ? "BIAS" : ""}] $outputs $tap_nets $rail]]]
 
     test $name-device-count "$name bottom fingers and islands, two dummies each" -body {
         mirror_test::device_tally $name
-    } -result [mirror_test::expected_tally [dict get $given unit_fingers] $ratios $cascode]
+    } -result [mirror_test::expected_tally [dict get $given unit_fingers] $ratios $cascode $reference]
+
+    test $name-bottom-drains "$name bottom fingers on each drain net" -body {
+        lsort -stride 2 [mirror_test::drain_tally $name]
+    } -result [lsort -stride 2 [mirror_test::expected_drains [dict get $given unit_fingers] $ratios $cascode $taps $reference]]
+
+    if {[dict get $given_all pattern] eq "centroid"} {
+        test $name-centred "$name every bottom device centred on the row" -body {
+            mirror_test::off_centre_nets [mirror_test::bottom_drains $name]
+        } -result {}
+    }
 
     test $name-device-sizes "$name model, W and L of every device" -body {
         mirror_test::odd_sizes $name [dict get $given type] [dict get $given w] [dict get $given l] $cascode_l
     } -result {}
 
     test $name-device-bodies "$name bodies on the rail or the island's middle net" -body {
-        mirror_test::odd_bodies $name $rail $own
+        mirror_test::odd_bodies $name $rail $own $taps
     } -result {}
 }
+
+# EXTRACTED NETS
+# The taps are nets of their own, apart from the outputs and the rail, and
+# only the reference's middle net is left unlabelled.
+test mirror-extract-taps "a tapped mirror extracts with TAP1 and TAP2 as nets of their own" -body {
+    mirror_test::extracted mirror_test_p_taps
+} -result [list {BIAS OUT1 OUT2 REF TAP1 TAP2 VDD} 1 [lsort {
+    {? REF BIAS ? 4} {? ? BIAS ? 2} {? VDD REF VDD 4} {VDD VDD REF VDD 2}
+    {OUT1 TAP1 BIAS TAP1 4} {TAP1 TAP1 BIAS TAP1 2} {TAP1 VDD REF VDD 4}
+    {OUT2 TAP2 BIAS TAP2 4} {TAP2 TAP2 BIAS TAP2 2} {TAP2 VDD REF VDD 4}}]]
+
+# REF only reaches gates, and each output has its own middle net.
+test mirror-extract-sink "a mirror without a reference extracts with REF on the gates alone" -body {
+    mirror_test::extracted mirror_test_n_sink
+} -result [list {BIAS OUT1 OUT2 REF VSS} 2 [lsort {
+    {? VSS REF VSS 12} {VSS VSS REF VSS 2}
+    {? OUT1 BIAS VSS 4} {? OUT2 BIAS VSS 8} {? ? BIAS VSS 4}}]]
+
+# The extraction must see a short. Metal 3 across the top edge joins the
+# two taps.
+test mirror-extract-sees-short "taps joined on metal 3 extract as one net" -body {
+    kiesel::current_mirror [mirror_test::parameters name mirror_test_p_short type p ratios {1 1} taps on]
+    lassign [mirror_test::cell_box] x1 y1 x2 y2
+    box ${x1}um [expr {$y2 - 0.5}]um ${x2}um ${y2}um
+    paint m3
+    gds write [file join $mirror_test::folder gds mirror_test_p_short.gds]
+    set ports [lindex [mirror_test::extracted mirror_test_p_short] 0]
+    list [lsearch -all -inline -not -glob $ports TAP*] [llength [lsearch -all -glob $ports TAP*]]
+} -result {{BIAS OUT1 OUT2 REF VDD} 1}
 
 # The well check must see a cascode island without n-well.
 test mirror-well-check-sees-missing-well "erased n-well over the cascodes is found" -body {
