@@ -5,7 +5,8 @@
 * across its range at once: 0.8 V to 2.5 V for NMOS, 2.2 V to 0.8 V below
 * VDD for PMOS. Each output's current and the current into REF are read by
 * their own 0 V sources, and each output is taken against the reference
-* current read there, so a reference that is lost reads as such.
+* current read there, so a reference that is lost reads as such. The
+* operating point search is bounded, so a broken netlist fails in seconds.
 
 .param vsupply = {vdd}
 
@@ -64,7 +65,33 @@ V61 o61 outp 0
 V62 o62 outp 0
 V63 o63 outp 0
 
+* MIRROR_P_TAPS, taps left open
+X7 ref7 bias7 o71 o72 tap71 tap72 vdd mirror_p_taps
+I7 sense7 0 0.0001
+VR7 ref7 sense7 0
+B7 bias7 0 V = v(ref7) - 0.4
+V71 o71 outp 0
+V72 o72 outp 0
+
+* MIRROR_N_SINK
+* The cell has no reference device, so REF is fed from kit devices of the
+* unit's size (8 fingers of 10/2 um): a bottom device with its gate on REF
+* and a cascode on BIAS whose drain is REF, as in the drawn references. A
+* lone diode would hold its drain at VGS, about 1 V against 0.3 V on the
+* bottom row, and read the outputs 3 % to 5 % low.
+X8 ref8 bias8 o81 o82 0 mirror_n_sink
+I8 vdd sense8 0.0001
+VR8 sense8 ref8 0
+XK8 kit8 ref8 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=8
+XKC8 ref8 bias8 kit8 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=8
+B8 bias8 0 V = v(ref8) + 0.4
+V81 outn o81 0
+V82 outn o82 0
+
+.options itl1=100 itl2=50 gminsteps=10 srcsteps=10
+
 .control
+set num_threads=1
 dc VSWEEP 0 1 0.02
 
 * REFERENCE CURRENT OF EACH MIRROR, SIGN KEPT
@@ -116,6 +143,22 @@ end
 echo "reference_error_pct = $&worst"
 let read = i(vr6)[0]
 echo "cell mirror_p_three reference 1e-05 A read $&read A"
+let error = 100 * (i(vr7) / 0.0001 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr7)[0]
+echo "cell mirror_p_taps reference 0.0001 A read $&read A"
+let error = 100 * (i(vr8) / 0.0001 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr8)[0]
+echo "cell mirror_n_sink reference 0.0001 A read $&read A"
 
 * WORST ERROR OF EACH OUTPUT, SIGN KEPT
 let error = 100 * (i(v11) / (1 * i(vr1)) - 1)
@@ -244,5 +287,41 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_p_three output OUT3 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v71) / (1 * i(vr7)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_p_taps output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v72) / (1 * i(vr7)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_p_taps output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v81) / (1 * i(vr8)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_n_sink output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v82) / (1 * i(vr8)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_n_sink output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
 .endc
 .end

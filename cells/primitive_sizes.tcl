@@ -22,6 +22,8 @@ set primitive_sizes {
         mirror_p_fold  {type p w 10 l 2 ratios {1 1}   unit_fingers 8  reference_current 100e-6}
         mirror_p_small {type p w 4  l 2 ratios {1 2}   unit_fingers 4  reference_current 20e-6}
         mirror_p_three {type p w 2  l 2 ratios {1 1 1} unit_fingers 4  reference_current 10e-6}
+        mirror_p_taps  {type p w 10 l 2 ratios {1 1}   unit_fingers 8  taps on reference_current 100e-6}
+        mirror_n_sink  {type n w 10 l 2 ratios {1 1}   unit_fingers 8  reference none reference_current 100e-6}
     }
     differential_pair {
         pair_n_w8   {type n w 2  l 1 fingers 4  pattern AABBBBAA tail_current 40e-6}

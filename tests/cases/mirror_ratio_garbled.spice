@@ -32,3 +32,14 @@ IOUT1 VDD OUT1 10u
 IOUT2 VDD OUT2 10u
 IOUT3 VDD OUT3 10u
 .ends mirror_p_three
+.subckt mirror_p_taps REF BIAS OUT1 OUT2 TAP1 TAP2 VDD
+RREF VDD REF 1k
+RTAP1 VDD TAP1 1k
+RTAP2 VDD TAP2 1k
+IOUT1 VDD OUT1 100u
+IOUT2 VDD OUT2 100u
+.ends mirror_p_taps
+.subckt mirror_n_sink REF BIAS OUT1 OUT2 VSS
+IOUT1 OUT1 VSS 100u
+IOUT2 OUT2 VSS 100u
+.ends mirror_n_sink

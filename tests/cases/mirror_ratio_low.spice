@@ -1,5 +1,7 @@
 * mirror_n_fold OUT2 1.01 % low at 0.8 V and 0.2 % high at 2.5 V
 * mirror_p_three OUT2 0.2 % high at 2.2 V below VDD and 1.01 % low at 0.8 V below
+* mirror_p_taps OUT1 0.2 % high at 2.2 V below VDD and 1.01 % low at 0.8 V below
+* mirror_n_sink OUT2 1.01 % low at 0.8 V and 0.2 % high at 2.5 V
 .subckt mirror_n_fold REF BIAS OUT1 OUT2 VSS
 RREF REF VSS 1k
 IOUT1 OUT1 VSS 340u
@@ -32,3 +34,14 @@ IOUT1 VDD OUT1 10u
 BOUT2 VDD OUT2 I = 10e-6 * (1.002 - 0.0121 * (2.2 - V(VDD,OUT2)) / 1.4)
 IOUT3 VDD OUT3 10u
 .ends mirror_p_three
+.subckt mirror_p_taps REF BIAS OUT1 OUT2 TAP1 TAP2 VDD
+RREF VDD REF 1k
+RTAP1 VDD TAP1 1k
+RTAP2 VDD TAP2 1k
+BOUT1 VDD OUT1 I = 100e-6 * (1.002 - 0.0121 * (2.2 - V(VDD,OUT1)) / 1.4)
+IOUT2 VDD OUT2 100u
+.ends mirror_p_taps
+.subckt mirror_n_sink REF BIAS OUT1 OUT2 VSS
+IOUT1 OUT1 VSS 100u
+BOUT2 OUT2 VSS I = 100e-6 * (0.9899 + 0.0121 * (V(OUT2,VSS) - 0.8) / 1.7)
+.ends mirror_n_sink
