@@ -787,11 +787,21 @@ The leg holds 19.86 um of wire outside its link, so the hand estimate is 3.81 fF
 current_mirror
 --------------
 
-A current mirror of thick-oxide devices with one reference and up to eight outputs at whole ratios. The bottom devices share one finger row with their gates on REF. Their fingers come in pairs around a drain strip, so neighbouring devices share a source strip on the rail, and the pairs are ordered either about the row's centre (centroid, one half mirrored onto the other) or round-robin (interdigitated). One dummy finger at each end has its gate on REF and both strips on the rail, so it is shorted.
+A current mirror of thick-oxide devices with one reference and up to eight outputs at whole ratios. The reference device can be left out, and the middle node of each cascoded output can be brought out as a port (both below). The bottom devices share one finger row with their gates on REF. Their fingers come in pairs around a drain strip, so neighbouring devices share a source strip on the rail, and the pairs are ordered either about the row's centre (centroid, one half mirrored onto the other) or round-robin (interdigitated). One dummy finger at each end has its gate on REF and both strips on the rail, so it is shorted.
 
 With the cascode on, each device's cascode sits on a diffusion island of its own above the bottom row, with the gates on BIAS and one dummy finger at each end. The cascode's source net (MIDk) is joined to the bottom row's drain bus of the same device by a metal 3 strap in the gap after the island, and REF's cascode drain is joined to the REF gate bus the same way. The bottom devices' gates on REF and the cascode drain of the reference on REF make a low-voltage cascode, biased from BIAS. Without the cascode, REF's drain strips have their own bus, strapped to the gate bus.
 
 Every PMOS cascode sits by default in an n-well of its own with an n-tap ring tied to its source (cascode_body own), because at the ff corners pfet_g5v0d10v5 draws a current from drain to n-well that bypasses a cascode whose well is on VDD (finding O1 of the design review). The bottom row then has its own ring on the rail. With cascode_body common, and for NMOS, one ring on the rail surrounds the whole mirror.
+
+Taps
+~~~~
+
+With taps on, the middle net of every output (MIDk, between the bottom device and its cascode) becomes the port TAPk. In the OTA this is the folding node, where the input pair's drains join the PMOS branch. The metal 3 strap that joins the island's middle bus to the bottom row carries on up to the top edge of the cell and is labelled there. No other net has metal 3 in that column, so the level above reaches every tap from the top edge without crossing another net. With cascode_body own the tap is also the net of the cascode's n-well and ring. The reference's middle net stays inside the cell. Taps need the cascode, and taps on with cascode off is refused.
+
+Mirrors without a reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With reference none, neither the reference device nor its cascode is drawn, and REF is only the gate bus of the bottom devices. The level above drives it, for example from the CMFB's control node, which is capacitive and would be discharged by a diode-connected device. The row keeps its pattern and its end dummies for the outputs alone. The centroid then places the centroid of every output on the row's centre, so the outputs match each other to first order under a linear gradient. The device that sets the voltage on REF is outside the row, and its match to the outputs is the concern of the level above. unit_fingers still gives the fingers of a ratio 1 output.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -801,16 +811,21 @@ Every PMOS cascode sits by default in an n-well of its own with an n-tap ring ti
      - Function
    * - REF
      - metal 2
-     - reference current in, gate of the bottom devices
+     - reference current in, gate of the bottom devices. With reference none, the gate bus alone, driven from outside
    * - BIAS
      - metal 2
      - cascode gate bias (cascoded mirrors only)
    * - OUT1 to OUTn
      - metal 2
      - outputs
+   * - TAP1 to TAPn
+     - metal 3, at the top edge
+     - middle net of each output, and the well and ring net of its cascode with cascode_body own (taps on only)
    * - VSS or VDD
      - metal 2
      - rail, sources of the bottom devices and the ring
+
+The subcircuit lists the ports in the order REF BIAS OUT1 ... OUTn TAP1 ... TAPn and then the rail. BIAS is left out without the cascode, and the taps are left out unless taps is on. With reference none the subcircuit holds no reference device and no reference cascode.
 
 .. list-table::
    :header-rows: 1
@@ -842,7 +857,7 @@ Every PMOS cascode sits by default in an n-well of its own with an n-tap ring ti
    * - unit_fingers
      - required
      - 2 to 200, even
-     - fingers of the reference device; output k has ratio k times as many
+     - fingers of a ratio 1 device, which is the reference when it is drawn; every output has its ratio times as many
    * - cascode
      - on
      - on, off
@@ -859,6 +874,14 @@ Every PMOS cascode sits by default in an n-well of its own with an n-tap ring ti
      - centroid
      - centroid, interdigitated
      - order of the bottom row. Centroid allows one device with an odd number of finger pairs, which takes the centre
+   * - taps
+     - off
+     - off, on (on needs cascode on)
+     - the middle net of every output as a port TAPk
+   * - reference
+     - diode
+     - diode, none
+     - draw the reference device and its cascode, or leave REF to the level above
    * - bus_width, ring_width, ring_pitch
      - 0.5, 0.5, 0.5
      - as differential_pair
@@ -871,7 +894,9 @@ Every PMOS cascode sits by default in an n-well of its own with an n-tap ring ti
 Ratio
 ~~~~~
 
-benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's reference current and holds BIAS 0.4 V inside the REF node (above it for NMOS, below for PMOS), which keeps the bottom devices at about 0.4 V of drain-source voltage. One source walks every output across the row's range in 51 steps, 0.8 V to 2.5 V for NMOS and 2.2 V to 0.8 V below VDD for PMOS, and each output's current is read by its own 0 V source. The figure is the error against the reference current times the drawn ratio at the step where its magnitude is largest, with its sign.
+benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's reference current and holds BIAS 0.4 V inside the REF node (above it for NMOS, below for PMOS), which keeps the bottom devices at about 0.4 V of drain-source voltage. One source walks every output across the row's range in 51 steps, 0.8 V to 2.5 V for NMOS and 2.2 V to 0.8 V below VDD for PMOS, and each output's current is read by its own 0 V source. The figure is the error against the reference current times the drawn ratio at the step where its magnitude is largest, with its sign. The taps of mirror_p_taps are left open.
+
+mirror_n_sink has no reference device, so the testbench feeds its REF from two kit devices of the unit's size (m = 8 of 10/2 um): a bottom device with its gate on REF, and a cascode on BIAS whose drain is REF. This is the drawn reference of the other cells built from kit devices, and signoff notes the two as kit devices in no layout. The current into REF is read through its own 0 V source and held by the mirror_reference row like the others, and the outputs are taken against it times their ratio. A lone diode-connected device does not serve, because its drain sits at VGS (0.91 V to 1.08 V) while the bottom row's drains sit at 0.29 V. On the schematic netlist of mirror_n_sink it reads the outputs 3.18 % to 4.81 % low over the five corners (-3.69 % at tt). This comes from a scratch deck with the testbench's mirror_n_sink lines, the kit cascode left out and REF on the kit device's drain, run with ``ngspice -b`` on 2026-12-20.
 
 .. list-table:: Worst ratio error in %, every output alike, limit +/-1 %, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20
    :header-rows: 1
@@ -960,6 +985,32 @@ benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's ref
      - -0.548
      - -0.100
      - -0.373
+   * - mirror_p_taps
+     - PMOS, taps on
+     - 10 x 2
+     - 1:1:1
+     - 8
+     - 100
+     - 3318.9
+     - -0.138
+     - -0.101
+     - -0.377
+     - -0.085
+     - -0.300
+   * - mirror_n_sink
+     - NMOS, reference none
+     - 10 x 2
+     - 1:1:1
+     - 8, kit devices
+     - 100
+     - 2059.4
+     - 0.038
+     - 0.022
+     - 0.082
+     - 0.023
+     - 0.087
+
+mirror_p_taps is sized like a folding source of the OTA and mirror_n_sink like its NMOS sinks. mirror_p_taps is mirror_p_fold with taps on, and it reads the same figures and area, because its taps are left open and the strap extensions end at the top of the island wells.
 
 The ff_cold and ff_hot columns of the PMOS cells are the test of finding O1. We also drew a copy of mirror_p_small with cascode_body common (all cascodes and the bottom row in one n-well on VDD) and ran the same testbench on it at three corners with ``signoff sim`` on 2026-12-20, outside the configuration. It read +0.54 % at ff_hot, -0.15 % at ff_cold and -0.30 % at tt, against -0.31 %, -0.08 % and -0.14 % with own wells. The ff_hot error grows and changes sign with the well on VDD, as O1 describes, but in this testbench it stays far below the +6.2 % that the review reports for a 1:1 mirror at ff_hot, so we have not reproduced that figure.
 

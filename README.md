@@ -11,7 +11,7 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `guard_ring` | ring_p_small, ring_p_medium, ring_p_large, ring_n_small, ring_n_medium, ring_n_large | drawn, DRC and extraction in signoff; LVS is open on a tool row (below) |
 | `differential_pair` | pair_n_w8, pair_n_w40, pair_n_w200, pair_p_w8, pair_p_w40, pair_p_w200 | DRC, LVS, extraction and the pair_offset row in signoff |
 | `capacitor_array` | cap_pair_small, cap_binary, cap_stage | DRC, LVS, extraction and the capacitor_ratio row in signoff |
-| `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three | DRC, LVS, extraction and the mirror_ratio row in signoff |
+| `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three, mirror_p_taps, mirror_n_sink | DRC, LVS, extraction and the mirror_ratio row in signoff |
 | `differential_route` | route_short, route_long, route_m3 | DRC, LVS, extraction and the route_imbalance row in signoff |
 | `sampling_switch` | switch_* | see doc/primitives.rst |
 | logic family | | not drawn yet |
