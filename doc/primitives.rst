@@ -421,6 +421,228 @@ benches/switch_pedestal.sp closes two switch_cmos_w40 cells on DC inputs of 1.9 
 
 The row is missed at tt, ss_cold and ff_cold. At tt the positive side steps by -1.31 mV and the negative side by -0.07 mV. We ran the same deck on the schematic netlist at tt with ngspice in a scratch folder, changing only the edge or the dummies. Without the dummies the pedestal is +37.0 mV, so they remove most of it. With edges of 0.1 ns, 0.5 ns and 2 ns it is -0.44 mV, -2.14 mV and -6.93 mV. A half-size dummy cancels exactly when the main channel splits its charge equally between IN and OUT. With an edge much longer than Ron C (about 0.1 ns here), most of the charge leaves through the ideal source on IN, so the dummy overcompensates, and by an amount that follows the channel charge and therefore the input. In the stage the input switches open after P1E, so with bottom-plate sampling their charge does not reach the sampled charge to first order (the architecture of the stage, Stage operation).
 
+Attempts on the row
+^^^^^^^^^^^^^^^^^^^
+
+We made three attempts on the row, each keeping the half-size dummy. analysis/pedestal_attempts.py draws every variant with ``sampling_switch`` in a scratch folder and runs the bench's own deck on the variant's schematic netlist with the kit models at the five corners. In the scratch copy of each subcircuit the dummies' gates are moved to their own nets (CKD for the PMOS dummies, CKBD for the NMOS dummies), which the deck drives with the ramps of CK and CKB unless the variant shifts them. Every run also holds a third switch closed on the positive input, and after the pedestal is read it pushes 10 fC into both held nodes. The script fails when the closed side is more than 10 uV off its input, when a held node sees less than 1.0 or more than 1.3 times the bench's capacitor, or when ngspice prints a warning, so a dropped line can't pass as a figure. tests/test_pedestal_attempts.py covers these checks with cases just past each bound and with garbled logs, subcircuits and benches.
+
+The figures of this subsection come from ``python3 analysis/pedestal_attempts.py`` and, for the channel charge, ``python3 analysis/pedestal_attempts.py --charges``, both run on 2026-12-20 on the schematic netlists. The reference variant is the bench as it stands. It reads 0.7 mV to 1.2 mV more negative than the extracted cell of the switch run at every corner, so the attempts are compared with the reference and not with the table above.
+
+Charge analysis
+^^^^^^^^^^^^^^^
+
+We estimated the channel charge of each device by hand as Cox W Leff (VGS - VT), with VT at each input level from the kit's model, body effect included, and toxe of 11.6 nm (NMOS) and 11.75 nm (PMOS).
+
+.. list-table:: Channel charge of switch_cmos_w40 at tt (NMOS 40 um, PMOS 100 um)
+   :header-rows: 1
+
+   * - Input (V)
+     - VT NMOS, PMOS (V)
+     - NMOS charge (fC)
+     - PMOS charge (fC)
+   * - 1.40
+     - 1.104, 1.352
+     - 32.9
+     - 7.8
+   * - 1.65
+     - 1.140, 1.310
+     - 21.1
+     - 40.8
+   * - 1.90
+     - 1.173, 1.266
+     - 9.4
+     - 76.3
+
+When CK and CKB move together, each main device turns off before its own dummy turns on. The NMOS turns off when CK falls through Vin + VT, and its dummy turns on when CKB rises through the same voltage, which lies above VDD/2 at both inputs. The PMOS pair does the same below VDD/2. Each dummy therefore takes all of its charge, half of its main device's, from OUT, while the main device sends only a fraction f of its charge to OUT. The NMOS pair leaves (1/2 - f) Qn on OUT and the PMOS pair -(1/2 - f) Qp. The negative side (1.4 V) is ruled by the NMOS and steps up, and the positive side (1.9 V) is ruled by the PMOS and steps down. From 1.4 V to 1.9 V the NMOS charge falls by 23.5 fC and the PMOS charge rises by 68.4 fC, and both changes move the differential the same way::
+
+   pedestal = -(1/2 - f) x (23.5 fC + 68.4 fC) / 1 pF
+
+The reference at tt (-2.135 mV) gives 1/2 - f = 0.023, so in this model the main devices send about 47.7 % of their charge to OUT. Over the corners the summed swing stays between 80 fC (ss_cold) and 98.5 fC (ss_hot), while 1/2 - f runs from 0.015 at ss_hot to 0.039 at ff_cold. Those are the corners of the highest and the lowest on-resistance from 1.4 V to 1.9 V (about 160 ohm and 95 ohm, see On-resistance), because a switch with a lower on-resistance sees the same edge as a slower one.
+
+From this we expected the following:
+
+- A slower edge lowers f, and the pedestal grows with it, most at ff_cold.
+- No ratio of the widths cancels the differential, because the two swings add. A balance of the PMOS against the NMOS only moves the step from one side to the other. At tt the PMOS charge at 1.9 V equals the NMOS charge at 1.4 V for a 43 um PMOS, and the two charges are equal at VCM for a 52 um PMOS, so 4 or 6 fingers. With 4 fingers the summed swing falls to 51 fC, which would nearly halve the pedestal if f stayed the same.
+- An edge of the dummies ahead of the main edge lets them form while the switch still conducts, so IN supplies part of their charge and the overcompensation shrinks. This starts at a lead of (2 (Vin + VTN) - VDD) / slope for the NMOS pair at 1.4 V and (VDD - 2 (Vin - VTP)) / slope for the PMOS pair at 1.9 V, with VTP as a magnitude as in the table. With the bench's slope of 6.6 V/ns that is 0.26 ns and 0.31 ns at tt, and the PMOS lead runs from 0.24 ns (ff_hot) to 0.36 ns (ss_cold). A lead that cancels the pedestal at one corner will therefore not cancel it at the others.
+
+Edge rate
+^^^^^^^^^
+
+The first attempt runs CK and CKB with edges of 1 ns to 2 ns, the range expected from a thick-oxide gate driver, in place of the bench's 0.5 ns ramps.
+
+.. list-table:: Pedestal in mV against the edge of CK and CKB
+   :header-rows: 1
+
+   * - Edge (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.5 (reference)
+     - -2.135
+     - -2.211
+     - -1.434
+     - -3.356
+     - -1.827
+   * - 1.0
+     - -3.979
+     - -3.994
+     - -2.746
+     - -5.933
+     - -3.488
+   * - 1.5
+     - -5.563
+     - -5.452
+     - -3.934
+     - -7.949
+     - -4.967
+   * - 2.0
+     - -6.929
+     - -6.665
+     - -5.008
+     - -9.562
+     - -6.273
+
+The pedestal grows steadily with the edge, to -6.93 mV at tt and -9.56 mV at ff_cold with 2 ns, as the analysis predicts, so slower edges can't meet the row. We left the bench at 0.5 ns. The edge at the switch is set by the stage's switch drivers, which are not designed yet, so no attempt shows a drive condition other than the bench's. The attempt does set a requirement for those drivers. The pedestal stays at the reference figures only if they give the input switches edges of 0.5 ns or faster.
+
+PMOS width
+^^^^^^^^^^
+
+The second attempt keeps four NMOS fingers and the 0.5 ns edge and changes the PMOS finger count, including both balanced counts from the analysis (4 and 6).
+
+.. list-table:: Pedestal in mV against the PMOS width, NMOS 40 um
+   :header-rows: 1
+
+   * - PMOS (um)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 40
+     - -1.927
+     - -1.984
+     - -1.163
+     - -2.995
+     - -1.533
+   * - 60
+     - -1.829
+     - -1.978
+     - -1.057
+     - -2.956
+     - -1.335
+   * - 80
+     - -1.905
+     - -2.056
+     - -1.155
+     - -3.084
+     - -1.448
+   * - 100 (reference)
+     - -2.135
+     - -2.211
+     - -1.434
+     - -3.356
+     - -1.827
+   * - 120
+     - -2.500
+     - -2.432
+     - -1.867
+     - -3.755
+     - -2.436
+
+The 40 um PMOS cancels the step of the positive side to within 0.01 mV at every corner, but the negative side then steps by +1.93 mV at tt, and the differential hardly moves. Over the whole range the pedestal stays between -1.83 mV and -2.50 mV at tt and between -2.96 mV and -3.76 mV at ff_cold. The best width, 60 um, reads -1.83 mV at tt and -2.96 mV at ff_cold. The sign and the failure of every balance are as expected, but the 40 um PMOS gains far less than the channel charge alone predicts, so part of the step does not follow the channel charge (see the dummy clock timing below). None of these widths was run for HD3.
+
+Dummy clock timing
+^^^^^^^^^^^^^^^^^^
+
+The third attempt moves the dummies' edge against the main edge, both still 0.5 ns long. The last row combines a late dummy edge with the best PMOS width of the second attempt.
+
+.. list-table:: Pedestal in mV against the timing of the dummies' edge
+   :header-rows: 1
+
+   * - Dummies' edge (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.5 late
+     - -1.541
+     - -1.580
+     - -1.160
+     - -2.359
+     - -1.428
+   * - 0.2 late
+     - -1.541
+     - -1.580
+     - -1.160
+     - -2.359
+     - -1.428
+   * - 0.1 late
+     - -1.552
+     - -1.581
+     - -1.170
+     - -2.373
+     - -1.461
+   * - with the main edge (reference)
+     - -2.135
+     - -2.211
+     - -1.434
+     - -3.356
+     - -1.827
+   * - 0.1 early
+     - -2.895
+     - -3.555
+     - -1.796
+     - -4.423
+     - -2.140
+   * - 0.2 early
+     - -3.233
+     - -4.567
+     - -1.870
+     - -4.776
+     - -1.761
+   * - 0.25 early
+     - -2.929
+     - -4.830
+     - -1.398
+     - -4.387
+     - -0.535
+   * - 0.3 early
+     - -1.634
+     - -4.460
+     - 0.030
+     - -2.749
+     - 2.117
+   * - 0.35 early
+     - 1.185
+     - -2.704
+     - 2.874
+     - 0.548
+     - 6.334
+   * - 0.4 early
+     - 5.595
+     - 0.662
+     - 7.034
+     - 5.432
+     - 11.599
+   * - 0.2 late, PMOS 60 um
+     - -1.754
+     - -1.904
+     - -1.011
+     - -2.846
+     - -1.275
+
+A dummy edge 0.1 ns late improves the pedestal to -1.55 mV at tt and -2.37 mV at ff_cold, and 0.2 ns and 0.5 ns late both read -1.54 mV and -2.36 mV. Small leads make it worse. Both fit the gate overlap capacitance of the dummies, which moves charge from the start of their edge. The PMOS dummies (50 um) have more of it than the NMOS dummies (20 um), so their net charge is negative, and the switch at 1.4 V turns off later in the edge than at 1.9 V, so IN takes more of that charge on the negative side. A lead lets more of it reach IN, and a lag lets none, so that all of the dummies' charge lands on OUT.
+
+Beyond a lead of about 0.2 ns the dummies start to form while the switch conducts, and the pedestal crosses zero at a lead of 0.26 ns (ff_hot), 0.30 ns (ss_hot), 0.33 ns (tt), 0.34 ns (ff_cold) and 0.39 ns (ss_cold), interpolated between the rows. The order is that of the PMOS leads from the analysis, and each crossing lies 0.01 ns to 0.03 ns after its PMOS lead. Near the crossing the pedestal moves by 29 mV to 67 mV per ns of lead, so one lead would meet +/-1 mV at every corner only if the crossings lay within a few tens of picoseconds of each other. They are 130 ps apart, and the best lead of the sweep, 0.3 ns, reads -4.46 mV (ss_cold) to +2.12 mV (ff_hot). The 60 um PMOS with the late dummy edge reads -1.75 mV at tt and -2.85 mV at ff_cold, no better than the late edge alone.
+
+Result
+^^^^^^
+
+The row stays out of reach with a half-size dummy and the bench's drive. Its first-order cause is the same in every attempt: the dummies take half of the channel charge from OUT, the main devices send a little less than half to OUT, and the difference follows the summed charge swing of both devices over the input. No width ratio cancels that sum, a slower edge raises 1/2 - f, and the dummy lead that cancels it depends on the thresholds of each corner. The best figure is that of the dummies' edge 0.2 ns or more after the main edge. It reads -1.54 mV at tt, -1.58 mV at ss_cold, -1.16 mV at ss_hot, -2.36 mV at ff_cold and -1.43 mV at ff_hot, against -2.14 mV and -3.36 mV at tt and ff_cold for the bench as it stands, and misses the row at every corner on the schematic netlist. It would need a dummy clock port in the library and a late clock pair for the dummies from the clock phases. It has not been run on an extracted cell, because no drawn cell has that port.
+
 On-resistance
 ~~~~~~~~~~~~~
 
