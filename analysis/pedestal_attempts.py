@@ -48,7 +48,6 @@ VARIANTS = [
 ]
 
 # What every run must find besides the pedestal
-KICK_CHARGE = 10e-15
 TRACK_LIMIT_MV = 0.01
 SAMPLE_RANGE = (1.0, 1.3)  # seen capacitance over the bench's own capacitor
 INPUT_TOLERANCE_MV = 0.001
@@ -93,6 +92,15 @@ def check_log(text, source="log"):
            if re.match(r"\s*(error|warning)\b", line, re.IGNORECASE)]
     if bad:
         raise AttemptError(f"{source}: ngspice says '{bad[0][:80]}'")
+
+
+# The bench prints the held capacitance of the positive side, then the negative one
+def sample_sides(text, source="log"):
+    values = re.findall(r"^\s*sample_pf\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 2:
+        raise AttemptError(f"{source}: {len(values)} sample_pf values printed, expected 2")
+    figures = read_figures("\n".join(f"sample_{side}_pf = {value}" for side, value in zip("pn", values)), source)
+    return figures
 
 
 def check_run(figures, sample, half_input, source="run"):
@@ -178,9 +186,7 @@ def write_deck(path, bench, netlist, cell, corner, edge, lead):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
     if not models.is_file():
         raise AttemptError(f"no model library {models}")
-    read_before = parameters["read"]
-    kick = read_before + 5e-9
-    read_after = kick + 14.9e-9
+    read = parameters["read"]
 
     # drive and instances
     body = substitute(r"^\.param\s+edge\s*=.*$", f".param edge = {edge}n", body, ".param edge")
@@ -191,30 +197,17 @@ def write_deck(path, bench, netlist, cell, corner, edge, lead):
 VCKD ckd 0 PWL(0 {{vsupply}} {{open - lead}} {{vsupply}} {{open - lead + edge}} 0)
 VCKBD ckbd 0 PWL(0 0 {{open - lead}} 0 {{open - lead + edge}} {{vsupply}})""", body, "VCKB source")
 
-    # closed side and capacitance kick
+    # closed side
     body = substitute(r"^(CN\s.*)$", rf"""\1
 XC inp outc vdd 0 vdd 0 vdd 0 {cell}
-CC outc 0 {{sample}}
-IKP 0 outp PWL(0 0 {kick:g} 0 {kick + 0.1e-9:g} 1u {kick + 10e-9:g} 1u {kick + 10.1e-9:g} 0)
-IKN 0 outn PWL(0 0 {kick:g} 0 {kick + 0.1e-9:g} 1u {kick + 10e-9:g} 1u {kick + 10.1e-9:g} 0)""",
-                        body, "CN capacitor")
-    stop = read_after + 0.1e-9
-    body = substitute(r"^(tran\s+\S+\s+)\S+", rf"\g<1>{stop:g}", body, "tran line")
-    body = substitute(r"^(\.endc)", rf"""meas tran closed find v(outc) at={read_before:g}
-meas tran before_p find v(outp) at={read_before:g}
-meas tran before_n find v(outn) at={read_before:g}
-meas tran after_p find v(outp) at={read_after:g}
-meas tran after_n find v(outn) at={read_after:g}
+CC outc 0 {{sample}}""", body, "CN capacitor")
+    body = substitute(r"^(\.endc)", rf"""meas tran closed find v(outc) at={read:g}
 let track_error = 1000 * (closed - input_p)
 let input_difference = 1000 * (input_p - input_n)
-let sample_p = {KICK_CHARGE * 1e12:g} / (after_p - before_p)
-let sample_n = {KICK_CHARGE * 1e12:g} / (after_n - before_n)
 echo "step_p_mv = $&step_p"
 echo "step_n_mv = $&step_n"
 echo "track_error_mv = $&track_error"
 echo "input_mv = $&input_difference"
-echo "sample_p_pf = $&sample_p"
-echo "sample_n_pf = $&sample_n"
 \1""", body, ".endc")
 
     setup = "\n".join([
@@ -248,7 +241,9 @@ def run_variant(folder, bench, variant, corner):
     deck = folder / "runs" / f"{stem}.sp"
     parameters = write_deck(deck, bench, netlist, cell, corner, edge, lead)
     text = ngspice(deck, folder / "runs" / f"{stem}.log")
-    return check_run(read_figures(text, stem), parameters["sample"], parameters["half_input"], stem)
+    figures = read_figures(text, stem)
+    figures.update(sample_sides(text, stem))
+    return check_run(figures, parameters["sample"], parameters["half_input"], stem)
 
 
 # DRAWING

@@ -1272,7 +1272,12 @@ ngspice drops a capacitor or resistor line that it can't read with only a warnin
      - 0 to 1
      - a leg that lost a segment, its plane or its shields
      - 0.448, 0.622
+   * - switch_sample
+     - ``switch.sample_pf``, each held node's capacitance, read back from 10 fC pushed into it after the pedestal is read
+     - 1.0 pF to 1.3 pF
+     - a lost sampling capacitor or OUT net. The stand-in case with an ideal switch and 50 fF of junction reads 1.05 pF, the charge over the capacitance
+     - 1.190 pF, 1.243 pF
 
 The kit units of capacitor_bank are two cap_mim_m3_1 devices of 4 um and 8 um in the testbench itself, which signoff notes as kit devices that are in no layout. The mirror testbench holds two more, the unit device and its cascode that feed the REF of mirror_n_sink, which has no reference of its own (see current_mirror). With the kit's C = Ca (w + dw)(l + dw) and no mismatch, 8 units of 8 um hold 8 x 2.0 x 8.15^2 = 1062.76 fF, and CFP of cap_stage holds 1110.81 fF in the same run, 4.52 % more, as printed. The route bounds use Magic's coefficients for a 0.5 um wire with neighbours 0.5 um away on both sides over its plane: 191.93 aF/um without fringe and 326.03 aF/um with it on metal 2, 207.54 aF/um and 347.24 aF/um on metal 3. route_short keeps 0.622 of the fringe, the 62 % of the hand check above.
 
-The tests run each testbench on stand-in netlists in tests/cases with the same post script. The three garbled cases that used to be listed misses (a capacitor and a route line without a node or value, and a mirror output source without a value) now fail their testbench. Without the post script the garbled capacitor case still fails capacitor_bank (C4 reads -0.05 %), but the garbled route and mirror cases do not fail any figure, because the lines they lose are smaller than any bound we can hold. The tests also hold a case just past each own row, and a reference or tail source without a value.
+The tests run each testbench on stand-in netlists in tests/cases with the same post script. The three garbled cases that used to be listed misses (a capacitor and a route line without a node or value, and a mirror output source without a value) now fail their testbench. Without the post script the garbled capacitor case still fails capacitor_bank (C4 reads -0.05 %), but the garbled route and mirror cases do not fail any figure, because the lines they lose are smaller than any bound we can hold. The tests also hold a case just past each own row, a reference or tail source without a value, and a sampling capacitor without a value. The pedestal attempts script (see Pedestal) runs the same testbench text and reads the same held capacitance.

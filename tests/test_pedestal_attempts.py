@@ -84,8 +84,16 @@ def test_worst_takes_largest_magnitude(values, expected):
 def test_figures_are_read():
     text = (CASES / "pedestal_log_good.txt").read_text()
     figures = attempts.read_figures(text)
+    figures.update(attempts.sample_sides(text))
     attempts.check_log(text)
     assert check(figures)["pedestal_mv"] == -2.135
+    assert (figures["sample_p_pf"], figures["sample_n_pf"]) == (1.17841, 1.14824)
+
+
+def test_one_sample_side_fails():
+    text = (CASES / "pedestal_log_good.txt").read_text().replace("sample_pf = 1.14824\n", "")
+    with pytest.raises(attempts.AttemptError, match="1 sample_pf values"):
+        attempts.sample_sides(text)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -98,7 +106,9 @@ def test_garbled_figure_fails(case, message):
 
 
 def test_dropped_capacitor_is_measured():
-    figures = attempts.read_figures((CASES / "pedestal_log_capacitor_dropped.txt").read_text())
+    text = (CASES / "pedestal_log_capacitor_dropped.txt").read_text()
+    figures = attempts.read_figures(text)
+    figures.update(attempts.sample_sides(text))
     with pytest.raises(attempts.AttemptError, match="sample_p_pf"):
         check(figures)
 
