@@ -424,7 +424,7 @@ The row is missed at tt, ss_cold and ff_cold. At tt the positive side steps by -
 Attempts on the row
 ^^^^^^^^^^^^^^^^^^^
 
-We made three attempts on the row, each keeping the half-size dummy. analysis/pedestal_attempts.py draws every variant with ``sampling_switch`` in a scratch folder and runs the bench's own deck on the variant's schematic netlist with the kit models at the five corners. In the scratch copy of each subcircuit the dummies' gates are moved to their own nets (CKD for the PMOS dummies, CKBD for the NMOS dummies), which the deck drives with the ramps of CK and CKB unless the variant shifts them. Every run also holds a third switch closed on the positive input, and after the pedestal is read it pushes 10 fC into both held nodes. The script fails when the closed side is more than 10 uV off its input, when a held node sees less than 1.0 or more than 1.3 times the bench's capacitor, or when ngspice prints a warning, so a dropped line can't pass as a figure. tests/test_pedestal_attempts.py covers these checks with cases just past each bound and with garbled logs, subcircuits and benches.
+We made three attempts on the row, each keeping the half-size dummy. analysis/pedestal_attempts.py draws every variant with ``sampling_switch`` in a scratch folder and runs the bench's own deck on the variant's schematic netlist with the kit models at the five corners. In the scratch copy of each subcircuit the dummies' gates are moved to their own nets (CKD for the PMOS dummies, CKBD for the NMOS dummies), which the deck drives with the ramps of CK and CKB unless the variant shifts them. Every run also holds a third switch closed on the positive input and reads the testbench's own held capacitance (see Testbench self-checks). The script fails when the closed side is more than 10 uV off its input, when a held node sees less than 1.0 or more than 1.3 times the bench's capacitor, or when ngspice prints a warning, so a dropped line can't pass as a figure. tests/test_pedestal_attempts.py covers these checks with cases just past each bound and with garbled logs, subcircuits and benches.
 
 The figures of this subsection come from ``python3 analysis/pedestal_attempts.py`` and, for the channel charge, ``python3 analysis/pedestal_attempts.py --charges``, both run on 2026-12-20 on the schematic netlists. The reference variant is the bench as it stands. It reads 0.7 mV to 1.2 mV more negative than the extracted cell of the switch run at every corner, so the attempts are compared with the reference and not with the table above.
 
