@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "analysis"))
+import switch_sizing  # noqa: E402
 BENCH = ROOT / "benches" / "switch_pedestal.sp"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 BENCH_CELL = "switch_cmos_w40"
@@ -248,24 +250,15 @@ def run_variant(folder, bench, variant, corner):
 
 # DRAWING
 def draw(folder, cells):
-    script = folder / "draw.tcl"
-    lines = [f"lappend auto_path {ROOT / 'lib'}", "package require kiesel"]
-    for fingers, p_fingers in cells:
-        lines.append(f"kiesel::sampling_switch {{name {cell_name(fingers, p_fingers)} form cmos "
-                     f"w {FINGER_WIDTH} fingers {fingers} p_fingers {p_fingers} folder {folder}}}")
-    lines.append("quit -noprompt")
-    script.write_text("\n".join(lines) + "\n")
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    with open(folder / "draw.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                       stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
+    try:
+        switch_sizing.draw(folder, [(cell_name(*cell), FINGER_WIDTH, *cell) for cell in cells])
+    except RuntimeError as error:
+        raise AttemptError(str(error))
 
     (folder / "split").mkdir(exist_ok=True)
     for fingers, p_fingers in cells:
         cell = cell_name(fingers, p_fingers)
         written = folder / "schematic" / f"{cell}.spice"
-        if not written.is_file():
-            raise AttemptError(f"Magic drew no netlist for {cell}, see {folder / 'draw.log'}")
         split = split_dummy_clocks(written.read_text(), cell, fingers, p_fingers)
         (folder / "split" / f"{cell}.spice").write_text(split)
 

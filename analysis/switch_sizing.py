@@ -22,10 +22,11 @@ CANDIDATES = [
 ]
 
 
-def draw(folder):
+# Each switch is name, finger width in um, NMOS fingers, PMOS fingers
+def draw(folder, switches=CANDIDATES):
     script = folder / "draw.tcl"
     lines = [f"lappend auto_path {ROOT / 'lib'}", "package require kiesel"]
-    for name, width, fingers, p_fingers in CANDIDATES:
+    for name, width, fingers, p_fingers in switches:
         lines.append(f"kiesel::sampling_switch {{name {name} form cmos w {width} fingers {fingers} "
                      f"p_fingers {p_fingers} folder {folder}}}")
     lines.append("quit -noprompt")
@@ -34,7 +35,7 @@ def draw(folder):
     with open(folder / "draw.log", "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
-    missing = [name for name, *_ in CANDIDATES if not (folder / "schematic" / f"{name}.spice").is_file()]
+    missing = [name for name, *_ in switches if not (folder / "schematic" / f"{name}.spice").is_file()]
     if missing:
         raise RuntimeError(f"Magic drew no netlist for {' '.join(missing)}, see {folder / 'draw.log'}")
 
