@@ -78,4 +78,40 @@ The projection assumes that signoff keeps both cores busy. A step that runs on o
      - 3.69
      - 2.0
 
+.. list-table:: Landing of issue 9 (testbench self-checks, pedestal attempts, sizing terms, two mirror options), 2026-12-20
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (29 cells)
+     - 5
+     - 3.0
+     - 3.0
+     - 0.05
+     - 0.05
+   * - Unit tests and own checks (ring checks, 607 tcltest and 76 pytest cases, sizing)
+     - 5
+     - 54.6
+     - 60.0
+     - 1.00
+     - 0.91
+   * - signoff primitives (29 cells, 5 locked and 5 own rows at 5 corners, 1 fault)
+     - 20
+     - 37.9
+     - 161.6
+     - 2.69
+     - 1.35
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 99.8
+     - 228.8
+     - 3.81
+     - 2.1
+
+The tests grew by the pedestal attempts' whole runs, the mirror extractions and the sizing's kit files, and now take a core-minute. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while a design study ran ngspice on up to three other cores of the same machine.
+
 The test step runs mostly in one Magic process, so on 2 cores its wall time stays near its processor time. signoff's two command-only benches (switch_resistance and switch_distortion) are not run by ``signoff run``, because no row uses them. switch_distortion costs about 8.6 core-minutes at five corners when it is run by hand with ``signoff sim``.
