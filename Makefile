@@ -2,17 +2,24 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LIBRARY = $(wildcard lib/*.tcl)
 
-.PHONY: all layouts test signoff clean
+.PHONY: all layouts schematics test signoff clean
 
 all: layouts signoff
 
 # LAYOUTS
-layouts: build/primitives.stamp
+layouts: build/primitives.stamp build/schematics.stamp
 
-build/primitives.stamp: $(LIBRARY) cells/primitives.tcl cells/primitive_sizes.tcl
+build/primitives.stamp: $(LIBRARY) cells/primitives.tcl cells/primitive_sizes.tcl cells/stage_parts.tcl
 	mkdir -p build
 	$(MAGIC) cells/primitives.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
 	grep -c '^built ' build/primitives.log
+	touch $@
+
+# STAGE SCHEMATICS
+schematics: build/schematics.stamp
+
+build/schematics.stamp: build/primitives.stamp cells/schematics.tcl $(wildcard schematics/*.spice)
+	tclsh cells/schematics.tcl build
 	touch $@
 
 # SIGNOFF

@@ -1,0 +1,23 @@
+# Parts of the stage's cells, drawn by the primitives. The cells' schematics
+# call them by name, and the cell layouts will place the same parameters.
+
+set stage_parts {
+    differential_pair {
+        ota_pair     {type n w 10 l 1 fingers 16 pattern AABBBBAA}
+    }
+    current_mirror {
+        ota_tail     {type n w 5 l 2 ratios {13} unit_fingers 2 cascode off pattern interdigitated}
+        ota_fold     {type p w 20 l 2 cascode_l 1.5 ratios {14 14 1 1} unit_fingers 2 taps on pattern interdigitated}
+        ota_sink     {type n w 6 l 2 ratios {11 11} unit_fingers 4 reference none}
+        ota_bias     {type n w 6 l 2 ratios {3 2} unit_fingers 2 cascode off pattern interdigitated}
+        ota_stack_n  {type n w 6 l 20 cascode_l 2 ratios {1} unit_fingers 4 reference none}
+        ota_stack_p  {type p w 20 l 10 cascode_l 1.5 ratios {1} unit_fingers 2 reference none}
+    }
+    capacitor_array {
+        ota_cmfb_sense   {unit 2 banks {{CCP 8 CMFB_OUT OUTP} {CCN 8 CMFB_OUT OUTN}}}
+        ota_cmfb_refresh {unit 2 banks {{CR 2 TOP BOTTOM}}}
+    }
+    sampling_switch {
+        ota_cmfb_switch  {form cmos w 1 fingers 2 p_fingers 2}
+    }
+}
