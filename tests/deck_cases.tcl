@@ -102,12 +102,16 @@ proc deck_cases::figure {output figure} {
 }
 
 # LIMITS OF A ROW
-# Reads the [[spec]] tables of the primitives configuration and its locked
-# limits. Other tables are not rows and are passed over whole.
-proc deck_cases::row {name} {
+# Reads the [[spec]] tables of a configuration (primitives unless another is
+# named, for example mdac) and of its locked limits. Other tables are not
+# rows and are passed over whole.
+proc deck_cases::row {name {configuration primitives}} {
     set root $::env(KIESEL_ROOT)
     set found {}
-    foreach file [list [file join $root signoff primitives.toml] [file join $root signoff primitives.limits.toml]] {
+    foreach file [list [file join $root signoff $configuration.toml] [file join $root signoff $configuration.limits.toml]] {
+        if {![file isfile $file]} {
+            error "no configuration file $file"
+        }
         set channel [open $file]
         set text [read $channel]
         close $channel
@@ -140,14 +144,14 @@ proc deck_cases::row {name} {
         }
     }
     if {[llength $found] != 1} {
-        error "[llength $found] \[\[spec\]\] rows named '$name'"
+        error "[llength $found] \[\[spec\]\] rows named '$name' in $configuration"
     }
     return [lindex $found 0]
 }
 
 # Values of a list that lie outside a row's limits
-proc deck_cases::outside {name values} {
-    set row [row $name]
+proc deck_cases::outside {name values {configuration primitives}} {
+    set row [row $name $configuration]
     set outside {}
     foreach value $values {
         if {([dict exists $row min] && $value < [dict get $row min])
