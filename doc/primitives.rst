@@ -1281,3 +1281,69 @@ ngspice drops a capacitor or resistor line that it can't read with only a warnin
 The kit units of capacitor_bank are two cap_mim_m3_1 devices of 4 um and 8 um in the testbench itself, which signoff notes as kit devices that are in no layout. The mirror testbench holds two more, the unit device and its cascode that feed the REF of mirror_n_sink, which has no reference of its own (see current_mirror). With the kit's C = Ca (w + dw)(l + dw) and no mismatch, 8 units of 8 um hold 8 x 2.0 x 8.15^2 = 1062.76 fF, and CFP of cap_stage holds 1110.81 fF in the same run, 4.52 % more, as printed. The route bounds use Magic's coefficients for a 0.5 um wire with neighbours 0.5 um away on both sides over its plane: 191.93 aF/um without fringe and 326.03 aF/um with it on metal 2, 207.54 aF/um and 347.24 aF/um on metal 3. route_short keeps 0.622 of the fringe, the 62 % of the hand check above.
 
 The tests run each testbench on stand-in netlists in tests/cases with the same post script. The three garbled cases that used to be listed misses (a capacitor and a route line without a node or value, and a mirror output source without a value) now fail their testbench. Without the post script the garbled capacitor case still fails capacitor_bank (C4 reads -0.05 %), but the garbled route and mirror cases do not fail any figure, because the lines they lose are smaller than any bound we can hold. The tests also hold a case just past each own row, a reference or tail source without a value, and a sampling capacitor without a value. The pedestal attempts script (see Pedestal) runs the same testbench text and reads the same held capacitance.
+
+OTA testbenches
+~~~~~~~~~~~~~~~
+
+The testbenches of the OTA's rows in signoff/mdac.toml (ota_gain, ota_loop, ota_step, ota_cm_amplify and ota_cm_sampling) are tested by tests/ota_benches.test on a stand-in ``ota`` of ideal elements in tests/cases/ota_stand_in.spice. It has the cell's 14 ports and the folding nodes FOLDP and FOLDN that the testbenches load, and each case file sets its values.
+
+- The input pair is a transconductance into each folding node, which has its own resistance and capacitance. A current transfer of unit gain passes the node's current to its output, so the folding node sets the second pole.
+- Each output has a resistance to VCM and a capacitance. A bridge between the outputs carries no common-mode current, and its conductance moves with the output difference, so the two swing ends of ota_gain read different gains.
+- A common-mode sense drives CMFB_OUT through its own resistance and capacitance, and CMFB_IN sets a sink current on both outputs.
+- The supply current from VDD can move with the output difference. IBIAS sees 100 kohm to VSS.
+
+The test file gives the hand calculation of every case. The readings below come from ``KIESEL_TESTS=ota_benches.test tests/run`` on 2026-12-20.
+
+.. list-table:: Stand-in cases, hand value and testbench reading
+   :header-rows: 1
+
+   * - Testbench
+     - Case
+     - Hand value
+     - Reading
+   * - ota_gain
+     - exact
+     - 80 dB at rest, 78.2728 dB with OUTP high, 82.1581 dB with OUTP low
+     - 80, 78.2728, 82.1581 dB
+   * - ota_gain
+     - high_end_low, low_end_low
+     - 71.8692 dB at one end, 76.7726 dB at the other
+     - the same, in both orders
+   * - ota_gain (supply)
+     - supply_high_end, supply_low_end
+     - 1.18 mA at rest, 1.202 mA at one end, 1.158 mA at the other
+     - the same, in both orders
+   * - ota_loop
+     - exact
+     - 83.634 deg at 59.295 MHz, 73.829 dB at 10 Hz
+     - 83.633 deg at 59.294 MHz, 73.828 dB
+   * - ota_loop
+     - margin_low
+     - 59.773 deg
+     - 59.768 deg
+   * - ota_loop
+     - swapped
+     - -96.366 deg
+     - -96.367 deg
+   * - ota_step
+     - exact
+     - 0.1015 mV
+     - 0.101 mV
+   * - ota_step
+     - error_high
+     - 1.0368 mV
+     - 1.036 mV
+   * - ota_cm_amplify
+     - exact, margin_low
+     - 87.005 deg, 59.703 deg
+     - 87.001 deg, 59.702 deg
+   * - ota_cm_sampling
+     - exact, margin_low
+     - 72.436 deg, 59.785 deg
+     - 72.422 deg, 59.781 deg
+
+Every row has a case just past its limit, and the gain and supply rows have one at each swing end in turn. Each testbench also runs a stand-in whose CMFB_IN moves nothing while its sinks draw 1 uA, which voids the run because no held point is found, a stand-in with its ROUTN line garbled, which fails the dropped-line check, a stand-in without the folding nodes and a case netlist that is missing. Without the dropped-line check the garbled stand-in meets the gain row, because the lost resistor raises the gain.
+
+``ota_step.step_error_mv`` is the difference of two levels that ngspice's meas keeps to 7 digits, so it resolves 1 uV. The row's 0.008 mV at ff_cold therefore has a single digit.
+
+The stand-in without folding nodes showed a fault of the testbenches, which we fixed. Its bench capacitors on x1.foldp and x1.foldn land on new nodes with no DC path, so every operating point is singular. After gmin and source stepping fail, ngspice 45 falls back by default to a transient operating point, which the testbenches' .options do not bound. ota_step, ota_cm_amplify and ota_cm_sampling then reported a held point and printed their figures without the 214.6 fF wells, and nothing voided the run. ota_loop voided only because its search failed, and ota_gain ran for 900 s without ending. The five row testbenches now deselect the fallback with ``optran 1 20 20 0 10u 0`` at the start of their control block, which keeps the stepping counts of .options, and the case fails each of them in under 0.4 s. No run of the OTA schematic had reached the fallback, and every figure of the five testbenches at the five corners is the same before and after the change (``signoff sim signoff/mdac.toml BENCH --schematic`` for each testbench, 2026-12-20). The one-off testbenches ota_overshoot, ota_cm_step_amplify and ota_cm_step_sampling have no tests and still have the fallback.

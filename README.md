@@ -18,6 +18,8 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 
 Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
 
+The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
+
 signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror and switch cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
