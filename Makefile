@@ -38,8 +38,9 @@ test: layouts check-rings sizing
 check-rings: layouts
 	@pairs=$$(ls build/gds/pair_*.gds 2>/dev/null); \
 	others=$$(ls build/gds/mirror_*.gds build/gds/switch_*.gds 2>/dev/null); \
+	parts=$$(tclsh cells/device_parts.tcl) || exit 1; \
 	if [ -z "$$pairs" ]; then echo "check-rings: no pair_*.gds in build/gds, run make layouts" >&2; exit 1; fi; \
-	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py $$pairs $$others
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py $$pairs $$others $$parts
 	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py --rings build/gds/ring_*.gds
 
 # SIZING
