@@ -1,0 +1,3 @@
+.subckt garbled A B VSS
+X1
+.ends garbled

@@ -1,0 +1,3 @@
+.subckt misnamed_call A B VSS
+X1 A B VSS misnamed
+.ends misnamed_call
