@@ -25,6 +25,7 @@ build/schematics.stamp: build/primitives.stamp cells/schematics.tcl $(wildcard s
 # SIGNOFF
 signoff: layouts
 	signoff run signoff/primitives.toml
+	signoff run signoff/mdac.toml
 
 clean:
 	rm -rf build

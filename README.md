@@ -2,7 +2,7 @@
 
 kiesel-tiles is a Magic Tcl library of matched layout primitives for the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1`. Each primitive is a Tcl proc that draws one cell in the open Magic session from a parameter dict and writes the cell's SPICE subcircuit from the same parameters, never from the drawing, so LVS compares two independent descriptions. Devices are drawn by the library's own finger rows on Magic's thick-oxide layers. No device generator of the PDK is placed.
 
-The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. The stage is not built yet.
+The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA exists, as a schematic of primitive parts that meets its own rows at five corners (doc/ota.rst).
 
 ## Status
 
@@ -16,6 +16,10 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `sampling_switch` | switch_* | see doc/primitives.rst |
 | logic family | | not drawn yet |
 
+| Stage cell | Source | State |
+|---|---|---|
+| `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its five own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
+
 Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
@@ -28,7 +32,7 @@ signoff's LVS refuses a cell whose schematic holds no device, and a lone guard r
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs `signoff run` on each configuration |
 | `make test` | builds the layouts, runs the guard ring check on every pair and mirror cell, and runs the project's own tests (tcltest under Magic, pytest under `$PYTHON_EXE`), ending with a line `N passed, N failed` |
-| `.ci/run` | installs what CI needs, runs `make test`, runs `signoff run signoff/primitives.toml` whole and prints `signoff/pending` |
+| `.ci/run` | installs what CI needs, runs `make test`, runs `signoff run` whole on signoff/primitives.toml and signoff/mdac.toml and prints `signoff/pending` |
 
 A failing test that is kept as a known miss is named in `tests/misses` with its reason, and does not fail the run.
 
@@ -45,7 +49,8 @@ These are used where they lie on the machine and are not installed by the projec
 | Folder | Contents |
 |---|---|
 | lib/ | the primitive library, Tcl package `kiesel` |
-| cells/ | build scripts and the three sizes of each primitive |
+| cells/ | build scripts, the three sizes of each primitive and the parts of the stage's cells |
+| schematics/ | hand-written SPICE of the stage's cells, assembled with their parts into build/stage/ |
 | benches/ | ngspice testbenches of the specification's rows |
 | checks/ | own layout checks |
 | signoff/ | signoff configurations, locked limits, pending list |
