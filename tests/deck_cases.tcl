@@ -5,16 +5,20 @@ namespace eval deck_cases {}
 # first line as the title. A run that fails, hangs, drops a netlist line or
 # prints anything but the expected count of numbers is an error, never a
 # set of readings. Options: -substitute {text replacement ...} changes the
-# bench, -include {file ...} adds netlists from tests/cases, and -post 0
-# leaves out the bench's check for dropped lines.
+# bench, -include {file ...} adds netlists from tests/cases, -post 0
+# leaves out the bench's check for dropped lines, and -netlist FILE takes
+# the case netlist from FILE in place of tests/cases/BENCH_CASE.spice.
 proc deck_cases::run {bench case figure count args} {
-    set options [dict merge {-substitute {} -include {} -post 1} $args]
-    if {[dict size $options] != 3} {
+    set options [dict merge {-substitute {} -include {} -post 1 -netlist {}} $args]
+    if {[dict size $options] != 4} {
         error "$bench: unknown option in '$args'"
     }
     set substitutions [dict get $options -substitute]
     set root $::env(KIESEL_ROOT)
-    set netlist [file join $root tests cases ${bench}_$case.spice]
+    set netlist [dict get $options -netlist]
+    if {$netlist eq ""} {
+        set netlist [file join $root tests cases ${bench}_$case.spice]
+    }
     if {![file isfile $netlist]} {
         error "$bench: no case netlist $netlist"
     }
