@@ -128,9 +128,14 @@ end
 let supply_ma = -1000 * i(vdd)
 let vocm_v = (v(outp) + v(outn))/2
 let cmfb_offset_mv = 1000 * (v(cmfb) - vocm_v - v(ibias) + v(vcm))
+let residual_na = 1e9 * abs(i(vholdp))
+if abs(i(vholdn)) gt abs(i(vholdp))
+  let residual_na = 1e9 * abs(i(vholdn))
+end
 echo "supply_ma = $&supply_ma"
 echo "vocm_v = $&vocm_v"
 echo "cmfb_offset_mv = $&cmfb_offset_mv"
+echo "residual_na = $&residual_na"
 echo "search_found = $&search_found"
 if search_found eq 0
   let void = held_point_not_found
