@@ -116,7 +116,7 @@ Findings
      - The 3.6 V end of the supply range is never simulated. Every crossing with a stated supply is at 3.0 V and every locked corner at 3.3 V, yet the ff drain-to-well current (0.4 % to 5 % over 0.8 V of source-drain voltage) grows about 2.6 times for 0.3 V. With own wells the upper branch is as low as 3.4 Mohm at ff, and 72 dB at 1.6 mS needs 2.5 Mohm for both branches in parallel.
      - not stated
      - The crossings now list ff at 3.6 V, at -40 C and 125 C, with the loop-gain bench (gain at the swing ends), the residue bench and the conversion bench.
-     - Not built yet. Held by ``plan:crossings:stage``. The OTA does not exist yet, so we ran only the shortest probe at hand: the mirror testbench on the three PMOS mirror primitives (cascodes in own wells) at ff_hot and ff_cold, with the output walked to 2.5 V below VDD, the source-drain voltage that a PMOS cascode of the OTA would see at 3.6 V with its output at 1.1 V (``signoff sim`` on a copy of the testbench with the wider walk, 2026-12-20, not committed). The worst error was +0.42 % (mirror_p_three, ff_hot), against -0.37 % over the specified range, and the same at 3.3 V and 3.6 V. This says nothing yet about the OTA's gain at the swing ends.
+     - The OTA's gain testbench on its schematic at ff, 3.6 V reads 78.77 dB (-40 C) and 75.80 dB (125 C) at the swing ends against the 72 dB of ``ota_gain`` (``signoff sim signoff/mdac.toml ota_gain --schematic --corner ff_cold --at vdd=3.6``, and ``ff_hot``, 2026-12-20), above its 78.28 dB and 74.23 dB at 3.3 V in the whole run of ``signoff run signoff/mdac.toml`` of the same day. The drain-to-well current of the 1.5 um cascode at the 1.1 V output is 0.30 % and 0.10 % of its current there (``ota_operating_point`` at the same points, Crossings, OTA gain at ff, 3.6 V). The stage's loop-gain, residue and conversion runs are not built yet and are held by ``plan:crossings:stage``, and the gain must be read again on the drawn OTA. Before the OTA existed, the mirror testbench on the three PMOS mirror primitives with the output walked to 2.5 V below VDD read at worst +0.42 % (mirror_p_three, ff_hot, ``signoff sim`` on a copy of the testbench with the wider walk, 2026-12-20, not committed).
 
 Budgets that held
 -----------------
