@@ -13,7 +13,7 @@ Topology
 
 Each output swings from 1.1 V to 2.2 V, and two saturated devices must fit on each side of that swing at the lowest supply of 3.0 V (Stage sizing, Noise, supply and offset). A telescopic cascode would stack the input pair in the same branch as the output and leave no room for it. Folding the pair's current into a PMOS branch keeps the pair out of the output branch, and the input common mode (VCM, 1.65 V) is then free of the output's.
 
-We use an NMOS input pair because it reaches the gm of the stage sizing (1.92 mS per device at 125 C, Stage sizing, Derived values) with less gate area than a PMOS pair, and its gate is part of Cp and therefore of the feedback factor. With the inputs at 1.65 V the tail node sits at 0.47 V to 0.64 V over the corners, which leaves the tail 0.24 V to 0.31 V of margin.
+We use an NMOS input pair because it reaches the gm of the stage sizing (1.92 mS per device at 125 C, Stage sizing, Derived values) with less gate area than a PMOS pair, and its gate is part of Cp and therefore of the feedback factor. The operating-point testbench reads 1.93 mS at ss_hot and 1.98 mS at ff_hot (``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20). With the inputs at 1.65 V the tail node sits at 0.47 V to 0.64 V over the corners, which leaves the tail 0.24 V to 0.31 V of margin.
 
 The pair's drains (FOLDP and FOLDN) are the middle nets of the fold mirror's two output branches, which the mirror brings out as ports with ``taps on``. Each folding source carries 428 uA, of which 194 uA goes to its input device and 234 uA to the output branch, so the branch keeps about 40 uA when the pair is fully steered.
 
@@ -140,7 +140,7 @@ Parts
 Devices
 ~~~~~~~
 
-The figures are the quiescent point of the gain testbench at tt (outputs held at VCM), read by benches/ota_operating_point.sp (``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20). The margin is |Vds| - |Vdsat|, at the quiescent point and at the swing end where it is smaller (one output at 2.2 V, the other at 1.1 V). The two bottom devices of the bias stacks are in triode by design.
+The figures are the quiescent point of the gain testbench at tt (outputs held at VCM), read by benches/ota_operating_point.sp (``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20). The margin is Vds less Vdsat, both as magnitudes, at the quiescent point and at the swing end where it is smaller (one output at 2.2 V, the other at 1.1 V). The two bottom devices of the bias stacks are in triode by design.
 
 .. list-table:: Devices at tt
    :header-rows: 1
@@ -592,7 +592,7 @@ Gain against gm times Rout
 
 benches/ota_operating_point.sp holds the gain testbench's points (outputs at VCM and at each swing end, CMFB and the input found by the same bounded secant search), repeats its AC gain, and prints the gain computed by hand from the operating point beside it. Each output sees Rout = Rup || Rdown, with Rup = (1 + gm/gds) r + 1/gds of the PMOS cascode over r = 1/(gds of the folding source + gds of the input device), and Rdown the same for the NMOS cascode, gm + gmbs, over the sink. The hand gain is gm of the input device times Rout at the quiescent point. At a swing end the two outputs differ, and with the output common mode held by the CMFB the hand gain becomes (gm_A + gm_B) Rout_P Rout_N / (Rout_P + Rout_N).
 
-The primitives write every finger as its own device (device A of the pair is the 16 lines XMA1, XMA2, XMA7 and so on), so the testbench reads one finger of each device and multiplies by its finger count. It also sums the currents of every node of the signal path and of both rails from those counts, drain-to-bulk current included, and voids its run when a node is more than 0.1 % out of balance, so a count or a name that no longer matches the netlist can't give a figure. The node balance read 0.00005 % at every corner. The device names are those of the schematic, so this testbench runs only with ``--schematic``.
+The primitives write every finger as its own device (device A of the pair is the 16 lines XMA1, XMA2, XMA7 and so on), so the testbench reads one finger of each device and multiplies by its finger count. It also sums the currents of every node of the signal path and of both rails from those counts, drain-to-bulk current included, and voids its run when a node is more than 0.1 % out of balance, so a count or a name that no longer matches the netlist can't give a figure. The node balance read 0.00005 % at every corner in the run of the table below. The device names are those of the schematic, so this testbench runs only with ``--schematic``.
 
 .. list-table:: Gain against gm Rout (dB), ``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20
    :header-rows: 1
@@ -770,7 +770,7 @@ This section describes the OTA's noise testbench and its figures.
 Not met or not done
 -------------------
 
-- The settled flip-around output falls short of its target, as the design study found on its own netlist. On the committed OTA, after the step from -0.75 V to +1.1 V, the output settles 0.90 mV (ss_cold) to 1.25 mV (ff_hot) below 1.1 V (``static_error_mv`` of the step testbench, whole run of ``signoff run signoff/mdac.toml`` on 2026-12-20). That is 1.75 to 1.98 times the 1.85 V step over f A, with f = 0.42 and the gain at the quiescent point, which is the form of the stage sizing's gain term. The loop testbench reads the divider from Cf's output side to the summing node as 0.19 to 0.22 at 10 Hz against 0.39 to 0.40 at 100 MHz (``feedback_10hz``, ``feedback_100mhz``). Below the dominant pole the folding node swings with the output divided by the cascode's gain, and the input pair's gate-drain capacitance feeds that swing back to the summing node. With the 10 Hz divider in place of 0.42, the step over f A is 1.01 mV to 1.38 mV, and the settled error is 0.89 to 0.91 times that. The gain row does not see this, but the residue budget does. A larger cascode gain, for example gain boosting of the fold cascodes, would cut it.
+- The settled flip-around output falls short of its target, as the design study found on its own netlist. On the committed OTA, after the step from -0.75 V to +1.1 V, the output settles 0.90 mV (ss_cold) to 1.25 mV (ff_hot) below 1.1 V (``static_error_mv`` of the step testbench, whole run of ``signoff run signoff/mdac.toml`` on 2026-12-20). That is 1.75 to 1.98 times the 1.85 V step over f A, with f = 0.42 and the gain at the quiescent point, which is the form of the stage sizing's gain term. The loop testbench reads the divider from Cf's output side to the summing node as 0.19 to 0.22 at 10 Hz against 0.39 to 0.40 at 100 MHz (``feedback_10hz``, ``feedback_100mhz``, same whole run). Below the dominant pole the folding node swings with the output divided by the cascode's gain, and the input pair's gate-drain capacitance feeds that swing back to the summing node. With the 10 Hz divider in place of 0.42, the step over f A is 1.01 mV to 1.38 mV, and the settled error is 0.89 to 0.91 times that. The gain row does not see this, but the residue budget does. A larger cascode gain, for example gain boosting of the fold cascodes, would cut it.
 - The common-mode loop is slow in the amplify phase, as the design study also found. Its crossover is 4.3 MHz to 6.2 MHz in P2 against 21.5 MHz to 33.2 MHz in P1, and its loop gain at 10 Hz is 24.5 dB to 29.7 dB in P2 against 48.5 dB to 51.0 dB in P1 (``cm_unity_gain_mhz`` and ``cm_loop_gain_10hz_db``, whole run of ``signoff run signoff/mdac.toml`` on 2026-12-20). A common-mode step takes 30 ns to 32 ns from 10 % to 90 % in P2 (Comparisons, Common-mode margin against the common-mode step). Cc (about 74 fF per side) is small against the sinks' gates, about 2 pF in the design study. No row holds common-mode settling, so its cost will first show in the stage's residue testbench.
 - The layout capacitance is an estimate, the schematic has no junction capacitance, and no extraction was run. The second pole and the margin must be read again on the drawn cell.
 - In the sampling-phase testbenches the stage's reset switch and the top-plate switches are 100 ohm resistors.
