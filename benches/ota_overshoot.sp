@@ -73,6 +73,10 @@ LCMFB drive cmfb 1e14
 
 .control
 set num_threads=1
+* ngspice falls back to a transient operating point when gmin and source
+* stepping fail. On a singular circuit that gives a false held point or runs
+* for minutes, so it is deselected (step 0) and the stepping counts above kept.
+optran 1 20 20 0 10u 0
 
 * START POINT
 op

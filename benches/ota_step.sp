@@ -163,6 +163,8 @@ echo "parasitic_pf = $&parasitic_pf"
 * Tighter tolerances for the transient. At reltol 1e-5 the transient's own
 * operating point no longer converges, and ngspice's pseudo-transient
 * fallback then starts from a false point, which the start check catches.
+let held_start = v(holdp) - v(holdn)
+set start_plot = $curplot
 option reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
 tran 0.02n 420n 0 0.05n
 let vod = v(outp) - v(outn)
@@ -175,6 +177,10 @@ let settle_drift_uv = 1e6 * abs(late_level - final_level)
 echo "step_error_mv = $&step_error_mv"
 echo "settle_drift_uv = $&settle_drift_uv"
 echo "step_start_v = $&start_level"
+let start_error = abs(start_level - {$start_plot}.held_start)
+if start_error gt 1e-3
+  let void = step_started_elsewhere
+end
 echo "step_final_v = $&final_level"
 let static_error_mv = 1000 * (1.1 - final_level)
 echo "static_error_mv = $&static_error_mv"

@@ -73,8 +73,9 @@ proc deck_cases::run {bench case figure count args} {
         error "$bench: $message"
     }
 
-    # ngspice goes on after an error in a control block and exits 0
-    set errors [lsearch -all -inline -regexp [split $output \n] {^Error}]
+    # ngspice goes on after an error in a control block, or a condition it
+    # could not evaluate, and exits 0
+    set errors [lsearch -all -inline -regexp [split $output \n] {^(Error|Warning from checkvalid)}]
     if {[llength $errors]} {
         error "$bench: ngspice error on $case: [join $errors {; }]"
     }
