@@ -1,0 +1,13 @@
+* the ideal stand-in with its noise resistor line cut short, so its input
+* node floats
+.subckt ota VDD VSS INP INN OUTP OUTN IBIAS VCM P1 P1B P2 P2B CMFB_OUT CMFB_IN
+RNOISE INP GATE
+GP VSS OUTP GATE INN 0.5m
+GN OUTN VSS GATE INN 0.5m
+GCMP VSS OUTP CMFB_IN VCM 0.1m
+GCMN VSS OUTN CMFB_IN VCM 0.1m
+RBIAS IBIAS VSS 100k
+ISUPPLY VDD VSS 0.9m
+VFOLDP FOLDP VSS 0
+VFOLDN FOLDN VSS 0
+.ends ota
