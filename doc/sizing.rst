@@ -210,25 +210,27 @@ Noise, supply and offset
      - Total
    * - nominal
      - 74.7
-     - 64.1
+     - 85.4
      - 30
-     - 102.9
+     - 117.4
    * - high
      - 69.9
-     - 59.6
-     - 30
-     - 96.6
-   * - low
-     - 80.1
-     - 69.2
+     - 79.5
      - 30
      - 110.0
+   * - low
+     - 80.1
+     - 92.2
+     - 30
+     - 125.8
 
-The OTA term assumes a channel noise factor of 0.67 for every device, and the folding sources (gm/Id 5.5) and sinks (gm/Id 4.5) add 1.8 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
+The OTA term takes the channel noise that the kit's models give (see Device noise run): 1.35 times 4kT gm for the NMOS pair and sinks, and 0.58 times 4kT gm for the PMOS folding sources. With the sources at gm/Id 5.5 and the sinks at 7.5, the sources and sinks add 1.47 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
+
+We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The present term gives 85.4 uV, 10 % below the whole figure and 6 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
 
 The supply current is 0.862 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.082 mA against 1.5 mA.
 
-Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.727 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.889 V of the 1.1 V below it.
+Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.727 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
 
 The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.75 mV at 3 sigma at the input and 6.41 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.8 mV for the comparators against their 50 mV limit.
 
@@ -338,7 +340,7 @@ The thesis takes the equations of section 4, Errors in pipeline converters, Effe
      - 2kT / (Cs + Cf), differential
      - eq. 4-29
    * - OTA noise in P2
-     - 2kT gamma n / (f Ceff G^2), n = 1 + (gm sources + gm sinks) / gm pair
+     - 2kT gamma_n n / (f Ceff G^2), n = 1 + (gamma_p gm sources + gamma_n gm sinks) / (gamma_n gm pair)
      - not in the thesis, one-pole closed-loop noise
 
 Equation 4-37 adds the amplifier offset, thermal noise, jitter, finite gain and settling errors to the ideal residue. We carry its terms as follows:
@@ -352,6 +354,33 @@ Input device run
 ----------------
 
 gm/Id and the gate capacitance of the input device come from ``sizing/pair_device.sp``, run as ``ngspice -b sizing/pair_device.sp`` with one thread. It sweeps the current of one 10/1 um nfet_g5v0d10v5 finger at ss and 125 C, with the gate at VCM, the drain at 2.8 V and the body on VSS. The rows are copied into the inputs. The same deck with the corner changed to tt and ff read 1 % and 2 % higher gm/Id at 1 uA/um, so ss is the corner we size at. At -40 C the same deck gave a gm/Id of about 15 at 1.4 uA/um against 9.4 at 125 C, the fall that the architecture of the stage describes.
+
+Device noise run
+----------------
+
+The channel noise factors come from ``sizing/device_noise.sp``, run as ``ngspice -b sizing/device_noise.sp`` with one thread on 2026-12-20. It holds one finger each of the input pair (10/1 um, source at 0.6 V, drain at 2.8 V), the sinks (6/2 um, drain at 0.58 V) and the folding sources (20/2 um PMOS, drain at 2.8 V) at ss and 125 C and steps each gate through five voltages. The factor is the thermal part of the drain current noise at 10 MHz over 4kT gm. The run stops when a finger is not at its drawn size or when part of its drain current misses the sense source.
+
+.. list-table:: Channel noise factor at the inputs' gm/Id, ss and 125 C
+   :header-rows: 1
+
+   * - Finger
+     - gm/Id
+     - Factor
+     - Input
+   * - input pair, nfet_g5v0d10v5 10/1 um
+     - 10
+     - 1.356
+     - gamma_n 1.35
+   * - sink, nfet_g5v0d10v5 6/2 um
+     - 7.5
+     - 1.351
+     - gamma_n 1.35
+   * - folding source, pfet_g5v0d10v5 20/2 um
+     - 5.5
+     - 0.584
+     - gamma_p 0.58
+
+The factors are read between the two rows around each gm/Id. The same deck with the corner changed to tt and ff read the NMOS at 1.34 to 1.37 between gm/Id 6 and 11 and the PMOS at 0.58 to 0.59 between gm/Id 3.6 and 7, so the corner hardly moves them. tests/sizing.test runs the deck, holds the inputs within 1 % of its rows, and checks that a leak beside the pair finger and a pair finger without its width each stop it.
 
 Hand checks
 -----------
@@ -421,6 +450,9 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
    * - Sampled noise, nominal
      - sqrt(2kT / 1.972 pF)
      - 74.7 uV
+   * - OTA noise, nominal
+     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.5 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4292 x 2.925 pF x 4))
+     - 85.4 uV
    * - OTA offset at the output
      - 3 x sqrt(2) x 8.2 / sqrt(159.90) / 0.4292
      - 6.41 mV

@@ -38,7 +38,12 @@ dict set stage_inputs recovery clip_v 2.0
 # NOISE
 dict set stage_inputs noise sampled_uv 75       ;# kT/C share, sets Cs + Cf
 dict set stage_inputs noise switches_uv 30      ;# switches on in P2, the architecture's estimate until the noise bench
-dict set stage_inputs noise gamma 0.67          ;# channel noise factor of every OTA device
+# Channel noise over 4kT gm at 10 MHz, ss and 125 C, from
+# `ngspice -b sizing/device_noise.sp` (one thread). The NMOS pair finger
+# reads 1.356 at gm/Id 10 and the sink finger 1.351 at 7.5, the PMOS
+# source finger 0.584 at 5.5.
+dict set stage_inputs noise gamma_n 1.35        ;# input pair and sinks
+dict set stage_inputs noise gamma_p 0.58        ;# folding sources
 
 # CORNER
 # MIM density (fF/um2) and width offset (um) from the kit's capacitor
@@ -59,7 +64,7 @@ dict set stage_inputs ramp step_mv 1            ;# grid of the worst-point searc
 # OTA
 dict set stage_inputs ota input_gm_id 10        ;# input device at ss, 125 C, where gm/Id is lowest
 dict set stage_inputs ota source_gm_id 5.5      ;# PMOS folding sources
-dict set stage_inputs ota sink_gm_id 4.5        ;# NMOS sinks
+dict set stage_inputs ota sink_gm_id 7.5        ;# NMOS sinks, 7.48 on the OTA schematic at ss_hot (ota_noise)
 dict set stage_inputs ota branch_ratio 1.25     ;# output branch over input device current, keeps the branch on while slewing
 dict set stage_inputs ota supply_low_v 3.0      ;# lowest VDD of the crossings
 

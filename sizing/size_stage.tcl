@@ -39,7 +39,8 @@ namespace eval sizing {
         {recovery clip_v}                       positive
         {noise sampled_uv}                      positive
         {noise switches_uv}                     nonnegative
-        {noise gamma}                           positive
+        {noise gamma_n}                         positive
+        {noise gamma_p}                         positive
         {corner mim_nominal}                    mim
         {corner mim_high}                       mim
         {corner mim_low}                        mim
@@ -618,13 +619,18 @@ proc sizing::size {inputs} {
         fail "recovery error [format %.3f [expr {$recovery_error * 1e3}]] mV at Vin = [format %.3f $recovery_vin] V, D = $recovery_decision after the $clip V over-range output, plus the [dict get $budget reserve_mv] mV reserve is above the [dict get $specification recovery_error_mv] mV limit"
     }
 
-    # input-referred noise at every capacitor corner
-    set excess [expr {1 + ([dict get $ota source_gm_id] * (1 + $ratio) + [dict get $ota sink_gm_id] * $ratio) / $gm_id}]
+    # Input-referred noise at every capacitor corner. The NMOS pair and sinks
+    # and the PMOS sources each carry their own channel noise factor, and the
+    # excess weighs their gm against the pair's.
+    set gamma_n [dict get $noise gamma_n]
+    set gamma_p [dict get $noise gamma_p]
+    set excess [expr {1 + ($gamma_p * [dict get $ota source_gm_id] * (1 + $ratio) \
+        + $gamma_n * [dict get $ota sink_gm_id] * $ratio) / ($gamma_n * $gm_id)}]
     set switches [expr {[dict get $noise switches_uv] * 1e-6}]
     set noise_worst {0}
     foreach corner {nominal high low} {
         set sampled_corner [expr {sqrt(2 * $kt / ([dict get $cs $corner] + [dict get $cf $corner]))}]
-        set amplifier [expr {sqrt(2 * $kt * [dict get $noise gamma] * $excess \
+        set amplifier [expr {sqrt(2 * $kt * $gamma_n * $excess \
             / ([dict get $feedback $corner] * [dict get $load $corner] * $gain ** 2))}]
         set total [expr {sqrt($sampled_corner ** 2 + $amplifier ** 2 + $switches ** 2)}]
         dict set noise_terms $corner [list $sampled_corner $amplifier $switches $total]

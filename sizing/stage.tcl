@@ -19,8 +19,8 @@ set stage_sizing {
     linear_ns 29.0495
     load_pf {nominal 2.36192 high 2.68312 low 2.06604}
     mim_mismatch_coefficient 0.0047
-    noise_excess 2.8
-    noise_uv {nominal {74.6681 64.0893 30 102.873} high {69.8673 59.6456 30 96.6387} low {80.1177 69.1974 30 110.032}}
+    noise_excess 2.46917
+    noise_uv {nominal {74.6681 85.4302 30 117.361} high {69.8673 79.5068 30 110.013} low {80.1177 92.2392 30 125.805}}
     offset_tolerance_left_v 0.246795
     offset_tolerance_v 0.25
     open_loop_db 71.4508
@@ -52,7 +52,7 @@ set stage_sizing {
         2.5 {levels_count 6 levels {-0.625 -0.375 -0.125 0.125 0.375 0.625} codes 7 n_max 2 gain 4 offset_max 0.125}
         3.5 {levels_count 14 levels {-0.8125 -0.6875 -0.5625 -0.4375 -0.3125 -0.1875 -0.0625 0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125} codes 15 n_max 6 gain 8 offset_max 0.0625}
     }
-    sink_drop_v 0.888889
+    sink_drop_v 0.533333
     slew_rate_v_us 115.508
     slewing_ns 16.4505
     source_drop_v 0.727273

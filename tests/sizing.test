@@ -132,6 +132,51 @@ proc sizing_test::run_deck {name {changes {}}} {
     list $failed $figures [lsearch -all -inline [split $output \n] {mim_mismatch:*}]
 }
 
+# Runs sizing/device_noise.sp, or a scratch copy with the changes given,
+# and returns the exit status, its rows (device, gm/Id, gamma) and its own
+# error lines
+proc sizing_test::run_noise_deck {name {changes {}}} {
+    variable root
+    variable scratch
+    set deck [file join $root sizing device_noise.sp]
+    if {[llength $changes]} {
+        set text [read_text $deck]
+        foreach {from to} $changes {
+            if {[string first $from $text] < 0} {
+                error "deck: no '$from' to change"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        set deck [file join $scratch $name.sp]
+        write_text $deck $text
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec timeout 60 ngspice -b $deck 2>@1} output]
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^(pair|sink|source) \S+ uA/um gm/Id (\S+) gamma (\S+)$} $line -> device gm_id gamma]} {
+            lappend rows [list $device $gm_id $gamma]
+        }
+    }
+    list $failed $rows [lsearch -all -inline [split $output \n] {device_noise:*}]
+}
+
+# gamma of a device at a gm/Id, linear between the two rows around it
+proc sizing_test::gamma_at {rows device gm_id} {
+    set points [lsort -real -index 0 [lmap row $rows {
+        if {[lindex $row 0] ne $device} continue
+        lrange $row 1 2
+    }]]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$gm_id >= $x0 && $gm_id <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($gm_id - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "no $device rows around gm/Id $gm_id"
+}
+
 # LIMITS READER
 # Reads the few TOML forms that the locked limits use: [[table]] headers,
 # and key = value with a quoted string, a number or a boolean. Any other
@@ -641,8 +686,8 @@ test sizing-hand-noise "sampled and OTA noise at nominal capacitance" -body {
     set result $sizing_test::result
     set kt [expr {1.380649e-23 * 398.15}]
     set c [expr {2 * [dict get $result cs_pf nominal] * 1e-12}]
-    set excess [expr {1 + (5.5 * 2.25 + 4.5 * 1.25) / 10}]
-    set ota [expr {sqrt(2 * $kt * 0.67 * $excess / ([dict get $result feedback_factor nominal] \
+    set excess [expr {1 + (0.58 * 5.5 * 2.25 + 1.35 * 7.5 * 1.25) / (1.35 * 10)}]
+    set ota [expr {sqrt(2 * $kt * 1.35 * $excess / ([dict get $result feedback_factor nominal] \
         * [dict get $result effective_load_pf nominal] * 1e-12 * 4))}]
     lassign [dict get $result noise_uv nominal] sampled amplifier switches total
     list \
@@ -824,6 +869,28 @@ test sizing-deck-mismatch-off "a run without mismatch stops" -body {
     list $failed $messages
 } -result {1 {{mim_mismatch: no mismatch, sigma 0 %}}}
 
+# The noise factors in the inputs are the deck's rows at the inputs' gm/Id,
+# rounded to 0.01.
+test sizing-deck-noise-factor "the device noise run's factors at the OTA's gm/Id against the inputs" -body {
+    lassign [sizing_test::run_noise_deck committed] failed rows messages
+    set noise [dict get $sizing_test::inputs noise]
+    set ota [dict get $sizing_test::inputs ota]
+    list $failed $messages [llength $rows] \
+        [sizing_test::near pair [sizing_test::gamma_at $rows pair [dict get $ota input_gm_id]] [dict get $noise gamma_n] 0.01] \
+        [sizing_test::near sink [sizing_test::gamma_at $rows sink [dict get $ota sink_gm_id]] [dict get $noise gamma_n] 0.01] \
+        [sizing_test::near source [sizing_test::gamma_at $rows source [dict get $ota source_gm_id]] [dict get $noise gamma_p] 0.01]
+} -result {0 {} 15 {} {} {}}
+
+test sizing-deck-noise-leak "a leak beside the pair finger stops the device noise run" -body {
+    lassign [sizing_test::run_noise_deck leak [list "VSENSEPAIR dpair dpairx 0" "VSENSEPAIR dpair dpairx 0\nRLEAK dpairx 0 1meg"]] failed rows messages
+    list $failed $rows $messages
+} -result {1 {} {{device_noise: part of the pair finger's drain current misses its sense source}}}
+
+test sizing-deck-noise-garbled "a pair finger without its width stops the device noise run" -body {
+    lassign [sizing_test::run_noise_deck garbled {"sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1" "sky130_fd_pr__nfet_g5v0d10v5 w= l=1"}] failed rows messages
+    list $failed $rows $messages
+} -result {1 {} {{device_noise: the pair finger is not 10/1 um}}}
+
 # MISSING AND GARBLED INPUTS
 test sizing-input-missing "a missing share" -body {
     sizing_test::without {budget gain_mv}
@@ -838,8 +905,16 @@ test sizing-input-garbled "a share with its unit written in" -body {
 } -result {sizing: input 'budget gain_mv' is '0.7mV', not a number}
 
 test sizing-input-infinite "an infinite noise factor" -body {
-    sizing_test::refused {noise gamma} Inf
-} -result {sizing: input 'noise gamma' is 'Inf', not a number}
+    sizing_test::refused {noise gamma_n} Inf
+} -result {sizing: input 'noise gamma_n' is 'Inf', not a number}
+
+test sizing-input-missing-noise-factor "the PMOS noise factor missing" -body {
+    sizing_test::without {noise gamma_p}
+} -result {sizing: input 'noise gamma_p' is missing}
+
+test sizing-input-former-noise-factor "the former single noise factor is not a known input" -body {
+    sizing_test::refused {noise gamma} 0.67
+} -result {sizing: input 'noise gamma' is not a known input}
 
 test sizing-input-negative "a negative kT/C share" -body {
     sizing_test::refused {noise sampled_uv} -75
