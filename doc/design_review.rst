@@ -41,7 +41,7 @@ Findings
      - signoff renumbers the extracted devices, so the on-switches stay in the .noise analysis. The kit reads 16 % to 77 % of their true power, and -0.2 of it at ff_cold for a CMOS switch at 1.15 V.
      - minor
      - The figure is built from ngspice's per-device contributions. Saturated devices are kept, each on-switch is replaced by 4kT Ron from its extracted on-resistance, and the total is compared once with a hand calculation (with B4).
-     - Not built yet. ``noise.input_uv`` and its cross-check wait on ``mdac:spec:input_noise``. The OTA's own noise testbench is in the OTA notes.
+     - The OTA's own testbench ``ota_noise`` keeps the saturated devices of ``ota`` from ngspice's per-device contributions and leaves out its CMFB switches, dummies and the long devices of its cascode bias, which are not saturated. ``noise.input_uv`` with the on-switches' 4kT Ron terms waits on ``mdac:spec:input_noise``.
    * - R1
      - A stepped ramp that holds each level for 100 ns kept switch tracking error out of ``sndr_db``. A 10/20 um CMOS switch into 2 pF at ss, -40 C with a 4.69 MHz full-scale input gave HD5 of -59 dBc at 3.3 V (SNDR about 57 dB) and HD3 of -39 dBc at 3.0 V.
      - major
@@ -86,7 +86,7 @@ Findings
      - .noise on an nfet_g5v0d10v5 switch into 1 pF gave 40.6 uV at tt and 16.8 uV at ss_cold against 64 uV and 57 uV for kT/C, so the P2 on-switches nearly vanish from the figure.
      - minor
      - The noise bench adds their noise by hand from the extracted on-resistance. The OTA term is compared once with .noise on the ``ota`` cell alone.
-     - Not built yet. ``noise.input_uv`` and the comparison wait on ``mdac:spec:input_noise``. The OTA's own noise testbench and its comparison with the sizing script are in the OTA notes.
+     - The OTA term was compared once on the schematic, with the ``ota_noise`` testbench against the sizing script's hand term, and the hand term was mended (Stage sizing, Noise, supply and offset). ``noise.input_uv`` with the switches' hand terms waits on ``mdac:spec:input_noise``.
    * - S1
      - A one-thread probe of 270 thick-oxide transistors took 4.2 s per clock cycle at default tolerances and 8.6 s at reltol = 1e-4. The stage benches as written simulate about 265 cycles per corner, so the five corners alone need 90 to 190 core-minutes against the 40 budgeted, and every spec fault that reruns the residue costs 5 to 10 more per corner.
      - critical
