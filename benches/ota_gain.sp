@@ -194,6 +194,16 @@ foreach output 1.65 2.2 1.1
     echo "second_pole_mhz = $&second_pole_mhz"
     alter ifoldp ac = 0
     alter ifoldn ac = 0
+
+    * OUTPUT CAPACITANCE, THE BENCH'S LOAD TAKEN OFF
+    alter ioutp ac = 0.5
+    alter ioutn ac = -0.5
+    ac lin 1 100e6 100e6
+    let admittance = 1/(v(outp) - v(outn))
+    let out_cap_ff = 1e15 * (imag(admittance)/(2*pi*100e6) - @clp[capacitance])
+    echo "out_cap_ff = $&out_cap_ff"
+    alter ioutp ac = 0
+    alter ioutn ac = 0
     alter vid ac = 1
   end
 end

@@ -765,7 +765,75 @@ Both margins lie above 90 deg, where a two-pole loop has no overshoot, and neith
 Noise
 -----
 
-This section describes the OTA's noise testbench and its figures.
+The OTA's input-referred noise in the amplify phase comes from the ``ota_noise`` testbench. It holds the loop-gain testbench's DC point in the flip-around network with nominal capacitors (Cs = Cf = 0.986 pF, load 2.36 pF), runs .noise on the differential output from 1 kHz to 30 GHz, and divides the integrated output noise by the stage gain. That gain is the gain from a probe on the Cs bottom plates at 10 kHz times (Cs + Cf)/Cs, 1.9986 to 1.9990. The post script keeps every device of ``ota`` that is saturated. It leaves out the CMFB switches, whose thick-oxide devices the kit reads wrongly at near-zero drain-source voltage, the dummies and the six long devices of the cascode bias stacks, which sit in triode. Together they and the testbench's resistors add less than 0.7 uV at the input. No row reads the figure, so ``signoff run`` passes the testbench over, and a [[goal]] on the figure fails the run as not measured. It runs with ``signoff sim``.
+
+.. list-table:: ``signoff sim -j 3 signoff/mdac.toml ota_noise --schematic``, 2026-12-20 (uV rms at the input)
+   :header-rows: 1
+
+   * - Corner
+     - input_uv
+     - Thermal
+     - Flicker
+   * - tt
+     - 81.8
+     - 77.9
+     - 24.7
+   * - ss_cold
+     - 71.9
+     - 68.2
+     - 22.8
+   * - ss_hot
+     - 95.2
+     - 91.3
+     - 26.9
+   * - ff_cold
+     - 71.6
+     - 67.8
+     - 23.0
+   * - ff_hot
+     - 94.8
+     - 90.8
+     - 27.1
+
+We compared the figure once with the sizing script's hand term at 125 C (Stage sizing, Noise, supply and offset). The former term, with a channel noise factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, 33 % below the testbench at ss_hot and 32 % below at ff_hot. The script's noise model was mended. It now takes the kit's factors from ``sizing/device_noise.sp`` (1.35 for the NMOS, 0.58 for the PMOS) and the sinks at their drawn gm/Id of 7.5, and gives 85.4 uV. That is 10 % below the whole figure at ss_hot and 6 % below its thermal part, and 9.9 % and 5.9 % below at ff_hot. At tt the term scaled to 27 C gives 74.2 uV against 81.8 uV (9.3 % below).
+
+.. list-table:: Thermal noise by term at ss_hot, uV rms at the input
+   :header-rows: 1
+
+   * - Term
+     - Testbench
+     - Hand term, mended
+     - Hand term, former
+   * - input pair
+     - 53.3
+     - 54.4
+     - 38.3
+   * - folding sources (with six bias fingers of the same mirror)
+     - 38.9
+     - 39.6
+     - 42.6
+   * - sinks
+     - 55.0
+     - 52.6
+     - 28.7
+   * - fold cascodes
+     - 19.1
+     - not modelled
+     - not modelled
+   * - sink cascodes
+     - 24.2
+     - not modelled
+     - not modelled
+   * - bias (tail, bias mirror, cascode stacks)
+     - below 0.001
+     - not modelled
+     - not modelled
+   * - sum
+     - 91.3
+     - 85.4
+     - 64.1
+
+The former term was short for two reasons. The kit's thick-oxide NMOS reads twice the channel noise of 0.67, and the sinks run at gm/Id 7.5, not 4.5, so they carry about as much noise as the pair. The bias terms are common mode and cancel in the differential output. What the mended term still leaves out is the cascodes: the folding node and the sinks' cascode node pass their noise to the output above the closed-loop bandwidth. Without them the testbench reads 85.9 uV, against 85.4 uV by hand. The flicker noise adds 26.9 uV from 1 kHz up, most of it from the pair.
 
 Not met or not done
 -------------------

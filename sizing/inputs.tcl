@@ -63,7 +63,7 @@ dict set stage_inputs ramp step_mv 1            ;# grid of the worst-point searc
 
 # OTA
 dict set stage_inputs ota input_gm_id 10        ;# input device at ss, 125 C, where gm/Id is lowest
-dict set stage_inputs ota source_gm_id 5.6      ;# PMOS folding sources, 5.58 on the OTA schematic at ss_hot
+dict set stage_inputs ota source_gm_id 5.6      ;# PMOS folding sources, 5.59 at ss_hot in ota_operating_point
 dict set stage_inputs ota sink_gm_id 7.5        ;# NMOS sinks, 7.48 on the OTA schematic at ss_hot (ota_noise)
 dict set stage_inputs ota branch_ratio 1.25     ;# output branch over input device current, keeps the branch on while slewing
 dict set stage_inputs ota supply_low_v 3.0      ;# lowest VDD of the crossings
@@ -82,7 +82,7 @@ dict set stage_inputs matching nmos_avt_mv_um 8.2
 dict set stage_inputs capacitors bank_units 8         ;# units per Cs or Cf bank in the common-centroid array
 dict set stage_inputs capacitors unit_step_um 0.05    ;# unit side is rounded up to this step
 dict set stage_inputs capacitors top_plate_pf 0.03    ;# summing node without the pair's gate, VCM switch and route
-dict set stage_inputs capacitors output_pf 0.33       ;# OTA drains, CMFB sense capacitor and wiring estimate per output, 0.326 on the OTA schematic at ss_hot
+dict set stage_inputs capacitors output_pf 0.33       ;# OTA drains, CMFB sense capacitor and wiring estimate per output, out_cap_ff of ota_gain at ss_hot 0.326
 dict set stage_inputs capacitors comparator_unit_ff 30
 dict set stage_inputs capacitors comparator_load_units 8  ;# two comparators of the next stage, four input units each
 

@@ -97,6 +97,14 @@ test ota-gain-low-end-low "71.87 dB with OUTP low lies outside the row" -body {
     list [deck_cases::misread $values {76.7726 71.8692} {high low} 0.001] [ota_test::outside ota_gain $values]
 } -result {{} 71.8692}
 
+# At 100 MHz the outputs see the stand-in's 100 fF and the bench's 20 fF
+# of wiring, once the bench's own load is taken off. The output resistance
+# and the bridge add no imaginary part.
+test ota-gain-output-capacitance "the output capacitance reads the stand-in's and the wiring's" -body {
+    ota_test::run ota_gain exact swing_gain_db 2
+    ota_test::misread out_cap_ff {120} 0.01
+} -result {}
+
 test ota-gain-exact-inside "the exact stand-in meets the gain row" -body {
     ota_test::outside ota_gain [ota_test::run ota_gain exact swing_gain_db 2]
 } -result {}
