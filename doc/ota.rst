@@ -484,6 +484,8 @@ The primitives' subcircuits carry no junction areas, so the schematic has no dra
 
 The design study's netlist had junction areas on every finger, and its folding node read 1862 fF to 1906 fF against 1714 fF to 1749 fF here (below). The drawn cell will add that junction capacitance back, so the second pole on the schematic is the higher one.
 
+The load capacitors of the testbenches are the sizing's load per output as it stood when the OTA was designed (2.07 pF low and 2.68 pF high), which held 0.15 pF for the OTA's own drains. The gain testbench now reads the OTA's own output capacitance, the bench load taken off, as ``out_cap_ff``: 317 fF (ss_cold) to 338 fF (ff_hot), 326 fF at ss_hot (``signoff sim signoff/mdac.toml ota_gain --schematic``, 2026-12-20). The sizing takes 0.33 pF from it, and its load per output now holds the OTA's capacitance in place of the 0.15 pF (Stage sizing). The testbenches keep their loads, so each holds the next stage's share plus 0.15 pF on top of the OTA's own capacitance, which makes them slightly pessimistic.
+
 Results
 -------
 
