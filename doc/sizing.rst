@@ -25,48 +25,52 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - A 75 uV share for sampled kT/C at 125 C asks for 1.955 pF per side. The unit side is rounded up to 0.05 um, which gives 74.7 uV.
    * - Load per output
      - 2.2 pF
-     - 2.36 pF nominal, 2.68 pF high
-     - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.15 pF of OTA drains and CMFB sense capacitors, which the starting size left out.
+     - 2.54 pF nominal, 2.86 pF high
+     - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.33 pF for the OTA's own output capacitance, which the starting size left out. The OTA schematic reads 0.326 pF per output at ss_hot (drains, CMFB sense capacitor and 20 fF of wiring estimate), from an AC current into the outputs at 100 MHz on the gain testbench with its loads removed, 2026-12-20. The input was 0.15 pF before that run.
    * - Input pair
      - L = 1 um, W about 200 um
-     - L = 1 um, W = 159.9 um (160 um drawn)
+     - L = 1 um, W = 167.0 um (167 um drawn)
      - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 6 % of the current and widen the pair by 68 % (a sweep of the gm/Id input with the script's own procs).
    * - Cp
      - about 0.3 pF, 0.27 pF of it gate
-     - 0.325 pF, 0.295 pF of it gate
+     - 0.338 pF, 0.308 pF of it gate
      - Cgg is 1.846 fF/um at ss, 125 C in the device run.
    * - Feedback factor f
      - about 0.43
-     - 0.429 nominal, 0.437 high, 0.420 low
+     - 0.427 nominal, 0.435 high, 0.418 low
      - About the same. The wider pair's gate makes up for the smaller capacitors.
    * - Effective load in P2
      - about 2.95 pF
-     - 3.32 pF at high capacitance
+     - 3.50 pF at high capacitance
      - The kit's high corner raises both the MIM density (2.23 fF/um2) and the edge offset (0.245 um), so a 7.7 um unit grows by 14.2 %, not 11 %. The output capacitance above adds the rest.
    * - Start of P2
      - zero, from the output reset
-     - 0.679 of an opposite previous residue at high capacitance (0.674 nominal, 0.668 low)
-     - The next stage's Cs and Cf still hold our previous residue and share it with our reset output (see below). The largest step is 2.358 V, from 0.679 x 2.0 V after an over-range input to the -1.0 V residue of a full-scale sample.
+     - 0.644 of an opposite previous residue at high capacitance (0.635 nominal, 0.624 low)
+     - The next stage's Cs and Cf still hold our previous residue and share it with our reset output (see below). The largest step is 2.287 V, from 1.287 V (0.644 of the 2.0 V clip) after an over-range input to the -1.0 V residue of a full-scale sample.
    * - Closed-loop time constant
      - at most 4.3 ns
-     - 3.96 ns
-     - Slewing is modelled (16.5 ns at the 2.358 V step) and only the non-overlap (1.5 ns) and the decision (3.0 ns) are taken off, so 29.0 ns of linear settling remain from 0.458 V to 0.3 mV (7.3 time constants).
+     - 4.02 ns
+     - Slewing is modelled (16.0 ns at the 2.287 V step) and only the non-overlap (1.5 ns) and the decision (3.0 ns) are taken off, so 29.5 ns of linear settling remain from 0.460 V to 0.3 mV (7.3 time constants).
    * - gm per input device
      - about 1.6 mS
-     - 1.92 mS at 125 C
+     - 2.00 mS at 125 C
      - Follows from the time constant.
    * - Input device current
      - about 170 uA
-     - 191.6 uA
-     - Follows from the time constant and gm/Id. It was 141.4 uA with P2 starting from zero.
+     - 200.1 uA
+     - Follows from the time constant and gm/Id. A start of P2 from zero would ask for 149.9 uA (see Start of the amplify phase).
    * - OTA currents
      - tail 0.34 mA, two folding branches of 0.34 mA, 1.0 mA total
-     - tail 383 uA, folding sources 431 uA each, output branches 239 uA, 0.862 mA total
+     - tail 400 uA, folding sources 450 uA each, output branches 250 uA, 0.900 mA total
      - The VDD current of the folded cascode is that of its two folding sources. Each carries one input device and one output branch, and the branch is 1.25 times the input device current, so it stays on while the pair is fully steered.
+   * - gm/Id of the folding sources
+     - 5.5 (former input)
+     - 5.6 (input)
+     - 5.58 on the OTA schematic at ss_hot, in the same run as the output capacitance above. It sets the sources' share of the OTA noise and their headroom (see Noise, supply and offset).
    * - DC gain at the swing ends
      - at least 72 dB
      - 72 dB (71.5 dB required)
-     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.420 asks for 71.5 dB, rounded up to a whole dB.
+     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.418 asks for 71.5 dB, rounded up to a whole dB.
    * - Cs/Cf allowance, systematic
      - 0.04 %
      - 0.02 %
@@ -85,8 +89,10 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1 / 0.25, from the quantisation level.
    * - Supply current
      - about 1.2 mA
-     - 1.08 mA
+     - 1.12 mA
      - Smaller OTA, other currents as estimated by the architecture of the stage.
+
+The sizing now asks 200.1 uA per input device and a pair of 167 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row reads at most 0.117 mV at 45.5 ns (ss_hot, ``ota_step_error`` on the schematic, whole ``signoff run signoff/mdac.toml`` of 2026-12-20), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery).
 
 Residue budget
 --------------
@@ -104,44 +110,46 @@ The budget shares of the architecture of the stage are kept, except the systemat
      - Injection and reference
      - Sum
    * - ±0.20 V, ±1 (threshold 50 mV early, worst)
-     - 0.358
-     - 0.033
+     - 0.361
+     - 0.036
      - 0.160
      - 0.727
      - 0.400
-     - 1.679
+     - 1.684
    * - +0.2625 V, +1 (nearest ramp level)
-     - 0.284
-     - 0.025
+     - 0.286
+     - 0.027
      - 0.148
      - 0.670
      - 0.400
-     - 1.527
+     - 1.531
    * - +0.30 V, 0 (threshold 50 mV late)
-     - 0.358
-     - 0.033
+     - 0.361
+     - 0.036
      - 0.060
      - 0.273
      - 0.400
-     - 1.124
+     - 1.129
    * - ±1.05 V, ±1 (ramp ends)
-     - 0.657
-     - 0.098
+     - 0.661
+     - 0.106
      - 0.010
      - 0.045
      - 0.400
-     - 1.211
+     - 1.223
    * - ±1.00 V, ±1 after an over-range input (recovery row)
-     - 0.597
+     - 0.601
      - 0.300
      - 0
      - 0
      - 0.400
-     - 1.297
+     - 1.301
 
-The budget closes. The worst point is at ±0.20 V with D = ±1, where a comparator 50 mV early leaves |Vin - D Vref| at 0.80 V and both Cs/Cf terms peak. The total with the reserve is 1.979 mV against 2.0 mV. The sum of the ramp's peaks would be 2.042 mV. The recovery sample totals 1.597 mV with the reserve. The rows other than the worst point and the recovery sample were evaluated with the script's own procs at the committed result.
+The budget closes. The worst point is at ±0.20 V with D = ±1, where a comparator 50 mV early leaves |Vin - D Vref| at 0.80 V and both Cs/Cf terms peak. The total with the reserve is 1.984 mV against 2.0 mV. The sum of the ramp's peaks would be 2.054 mV. The recovery sample totals 1.601 mV with the reserve. The rows other than the worst point and the recovery sample were evaluated with the script's own procs at the committed result.
 
 Signs are taken at their worst. The finite gain and settling errors both pull the residue towards zero, and the Cs/Cf, injection and reference terms can have either sign. Settling at every ramp point starts from the largest residue of the opposite sign (see below).
+
+The budget does not carry the OTA's settled step error yet. On the OTA schematic the flip-around step settles 0.90 mV to 1.25 mV short of a 1.1 V output (``static_error_mv`` of ota_step, whole ``signoff run signoff/mdac.toml`` of 2026-12-20). That is 1.4 to 1.9 times the budget's gain term at the same output (0.661 mV, the finite gain term of the ramp ends above). tests/sizing.test holds this as the listed miss sizing-gain-term-covers-ota, and the OTA notes give the cause (Not met or not done).
 
 Random Cs/Cf mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -154,7 +162,7 @@ Every unit is drawn on its own, so a bank of n units has a relative sigma of k /
 - high capacitance (dw = 0.245 um): 0.0296 %
 - low capacitance (dw = 0.055 um): 0.0303 %
 
-The budget takes the largest, at the low corner, so the random term is 0.0909 % at 3 sigma and costs 0.727 mV at |Vin - D Vref| = 0.80 V. With the former 0.04 % systematic allowance the worst point would sum to 1.839 mV, 2.139 mV with the reserve.
+The budget takes the largest, at the low corner, so the random term is 0.0909 % at 3 sigma and costs 0.727 mV at |Vin - D Vref| = 0.80 V. With the former 0.04 % systematic allowance the worst point would sum to 1.844 mV, 2.144 mV with the reserve.
 
 We re-closed the budget by halving the systematic ratio share from 0.3 mV to 0.15 mV, which moves the systematic Cs/Cf allowance from 0.04 % to 0.02 %. The allowance is rounded down to whole 0.01 %, and 0.02 % is the largest that closes. The primitive's cap_stage (8-unit banks of 8 um) reads -0.007 % to -0.001 % after extraction (Primitive notes, capacitor_array, Ratio, whole primitives run of 2026-12-20), which leaves room for the stage's own routes. The other allowances cost more:
 
@@ -189,13 +197,13 @@ Start of the amplify phase
 Our outputs are shorted during P1, so the differential output is zero when P2 starts. At the same edge the next stage enters its own sampling phase, and its input switches connect the bottom plates of its Cs and Cf to OUTP and OUTN. Those capacitors still hold the residue that we gave the next stage one cycle earlier (design review of the stage plan, S2). Before the OTA can respond, charge is shared between two groups:
 
 - the next stage's Cs + Cf (Cn, 1.972 pF nominal), at the previous residue Vprev
-- our own output node at zero (Co, 0.953 pF nominal), which holds the next stage's comparator units (8 x 30 fF, whose bottom plates sat at VCM), the OTA drains and CMFB sense capacitors (0.15 pF) and Cf in series with Cs + Cp
+- our own output node at zero (Co, 1.135 pF nominal), which holds the next stage's comparator units (8 x 30 fF, whose bottom plates sat at VCM), the OTA's own output capacitance (0.33 pF) and Cf in series with Cs + Cp
 
-Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co) Vprev. Cn + Co is the effective load of eq. 4-24, so the fraction is (Cs + Cf) / Ceff of the stage itself, 0.674 nominal, 0.679 high and 0.668 low. Settling is sized at the high corner, and the script takes 0.679 there.
+Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co) Vprev. Cn + Co is the effective load of eq. 4-24, so the fraction is (Cs + Cf) / Ceff of the stage itself, 0.635 nominal, 0.644 high and 0.624 low. Settling is sized at the high corner, and the script takes 0.644 there.
 
-The worst previous residue has the opposite sign. Every ramp point therefore starts 0.679 x 1.1 V = 0.747 V on the far side of zero, and the largest ramp step is 1.847 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.358 V and must reach -1.0 V, a step of 2.358 V.
+The worst previous residue has the opposite sign. Every ramp point therefore starts 0.644 x 1.1 V = 0.708 V on the far side of zero, and the largest ramp step is 1.808 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.287 V and must reach -1.0 V, a step of 2.287 V.
 
-The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 191.6 uA, 35.5 % above the 141.4 uA of a start from zero. The step alone accounts for 32.3 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The OTA design therefore starts from 0.862 mA (tail 383 uA, folding sources 431 uA each, output branches 239 uA), and 0.962 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.739 mV, 2.039 mV with the reserve, so the recovery step is the one that sets the current.
+The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 200.1 uA, 33.5 % above the 149.9 uA that the same inputs ask for with P2 starting from zero (the script with its start fraction held at zero and the residue limit lifted, in a scratch copy, 2026-12-20). The step alone accounts for 30.3 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The sizing therefore asks the OTA for 0.900 mA (tail 400 uA, folding sources 450 uA each, output branches 250 uA), and 1.000 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.742 mV, 2.042 mV with the reserve, so the recovery step is the one that sets the current.
 
 Noise, supply and offset
 ------------------------
@@ -210,29 +218,29 @@ Noise, supply and offset
      - Total
    * - nominal
      - 74.7
-     - 85.4
+     - 83.3
      - 30
-     - 117.4
+     - 115.8
    * - high
      - 69.9
-     - 79.5
+     - 77.8
      - 30
-     - 110.0
+     - 108.8
    * - low
      - 80.1
-     - 92.2
+     - 89.6
      - 30
-     - 125.8
+     - 123.9
 
-The OTA term takes the channel noise that the kit's models give (see Device noise run): 1.35 times 4kT gm for the NMOS pair and sinks, and 0.58 times 4kT gm for the PMOS folding sources. With the sources at gm/Id 5.5 and the sinks at 7.5, the sources and sinks add 1.47 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
+The OTA term takes the channel noise that the kit's models give (see Device noise run): 1.35 times 4kT gm for the NMOS pair and sinks, and 0.58 times 4kT gm for the PMOS folding sources. With the sources at gm/Id 5.6 and the sinks at 7.5, the sources and sinks add 1.48 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
 
-We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The present term gives 85.4 uV, 10 % below the whole figure and 6 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
+We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The term gave 85.4 uV with the former 0.15 pF at the outputs. The measured output capacitance raises Ceff, and the present term gives 83.3 uV, 13 % below the whole figure and 9 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
 
-The supply current is 0.862 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.082 mA against 1.5 mA.
+The supply current is 0.900 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.120 mA against 1.5 mA.
 
-Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.727 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
+Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.714 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
 
-The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.75 mV at 3 sigma at the input and 6.41 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.8 mV for the comparators against their 50 mV limit.
+The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.69 mV at 3 sigma at the input and 6.31 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.8 mV for the comparators against their 50 mV limit.
 
 RSD thresholds and offset tolerance
 -----------------------------------
@@ -376,8 +384,8 @@ The channel noise factors come from ``sizing/device_noise.sp``, run as ``ngspice
      - 1.351
      - gamma_n 1.35
    * - folding source, pfet_g5v0d10v5 20/2 um
-     - 5.5
-     - 0.584
+     - 5.6
+     - 0.585
      - gamma_p 0.58
 
 The factors are read between the two rows around each gm/Id. The same deck with the corner changed to tt and ff read the NMOS at 1.34 to 1.37 between gm/Id 6 and 11 and the PMOS at 0.58 to 0.59 between gm/Id 3.6 and 7, so the corner hardly moves them. tests/sizing.test runs the deck, holds the inputs within 1 % of its rows, and checks that a leak beside the pair finger and a pair finger without its width each stop it.
@@ -403,31 +411,31 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 8 x 2.23 x 7.945^2
      - 1126.1 fF
    * - Load at high capacitance
-     - 2 x 1.1261 + 8 x 0.0351 + 0.15
-     - 2.683 pF
+     - 2 x 1.1261 + 8 x 0.0351 + 0.33
+     - 2.863 pF
    * - Cp
-     - 0.03 + 1.846 x 159.90 / 1000
-     - 0.325 pF
+     - 0.03 + 1.846 x 166.97 / 1000
+     - 0.338 pF
    * - f at high capacitance
-     - 1.1261 / (2.2522 + 0.3252)
-     - 0.437
+     - 1.1261 / (2.2522 + 0.3382)
+     - 0.435
    * - Ceff at high capacitance
-     - 2.6831 + 1.1261 x 1.4513 / 2.5774
-     - 3.317 pF
+     - 2.8631 + 1.1261 x 1.4643 / 2.5904
+     - 3.500 pF
    * - Start fraction at high capacitance
-     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.15 + 1.1261 x 1.4513 / 2.5774)
-     - 0.679
+     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.33 + 1.1261 x 1.4643 / 2.5904)
+     - 0.644
    * - Recovery step
-     - 1.0 + 0.679 x 2.0
-     - 2.358 V
+     - 1.0 + 0.6436 x 2.0
+     - 2.287 V
    * - Input device current
-     - 3.317 pF / 45.5 ns x ((2.358 - 0.458) / 2 + ln(0.458 / 0.3 mV) / 4.369)
-     - 191.6 uA
+     - 3.500 pF / 45.5 ns x ((2.287 - 0.460) / 2 + ln(0.460 / 0.3 mV) / 4.347)
+     - 200.1 uA
    * - Time constant
-     - 3.317 pF / (0.4369 x 1.916 mS)
-     - 3.96 ns
+     - 3.500 pF / (0.4347 x 2.001 mS)
+     - 4.02 ns
    * - DC gain at the swing ends
-     - (1.1 / 0.7 mV - 1) / 0.4202
+     - (1.1 / 0.7 mV - 1) / 0.4175
      - 71.5 dB, 72 dB
    * - Cs/Cf allowance, systematic
      - 0.15 mV / 0.75 V
@@ -439,26 +447,26 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 3 x 0.0303 % x 0.80 V
      - 0.727 mV
    * - Settling at the worst point
-     - 0.458 x exp(-(45.5 ns - (0.6 + 0.679 x 1.1 - 0.458) / 115.5 V/us) / 3.963 ns)
-     - 0.033 mV
+     - 0.460 x exp(-(45.5 ns - (0.6 + 0.644 x 1.1 - 0.460) / 114.3 V/us) / 4.024 ns)
+     - 0.036 mV
    * - Worst point
-     - 0.6 / (1 + 0.4202 x 3981) + 0.033 + 0.0002 x 800 mV + 0.727 + 0.4
-     - 1.679 mV
+     - 0.6 / (1 + 0.4175 x 3981) + 0.036 + 0.0002 x 800 mV + 0.727 + 0.4
+     - 1.684 mV
    * - Recovery sample
-     - 1.0 / (1 + 0.4202 x 3981) + 0.3 + 0.4
-     - 1.297 mV
+     - 1.0 / (1 + 0.4175 x 3981) + 0.3 + 0.4
+     - 1.301 mV
    * - Sampled noise, nominal
      - sqrt(2kT / 1.972 pF)
      - 74.7 uV
    * - OTA noise, nominal
-     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.5 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4292 x 2.925 pF x 4))
-     - 85.4 uV
+     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.6 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4268 x 3.107 pF x 4))
+     - 83.3 uV
    * - OTA offset at the output
-     - 3 x sqrt(2) x 8.2 / sqrt(159.90) / 0.4292
-     - 6.41 mV
+     - 3 x sqrt(2) x 8.2 / sqrt(166.97) / 0.4268
+     - 6.31 mV
    * - Supply current
-     - 4.5 x 191.6 uA + 0.22 mA
-     - 1.082 mA
+     - 4.5 x 200.1 uA + 0.22 mA
+     - 1.120 mA
 
 Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input. The random term is pushed 1 uV past and 1 uV inside the residue limit through a scratch copy of the kit with the coefficient scaled, and the recovery sum against a recovery limit 1 uV below and above it. Made-up kit roots in tests/cases/sizing_kit hold a garbled, a missing and a repeated coefficient, a MIM model without its mismatch term and a kit without its global model file, and the kit name nokit stands for a kit that is not there.
 
