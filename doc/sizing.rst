@@ -26,7 +26,7 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
    * - Load per output
      - 2.2 pF
      - 2.54 pF nominal, 2.86 pF high
-     - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.33 pF for the OTA's own output capacitance, which the starting size left out. The OTA schematic reads 0.326 pF per output at ss_hot (drains, CMFB sense capacitor and 20 fF of wiring estimate), from an AC current into the outputs at 100 MHz on the gain testbench with its loads removed, 2026-12-20. The input was 0.15 pF before that run.
+     - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.33 pF for the OTA's own output capacitance, which the starting size left out. The OTA schematic reads 0.326 pF per output at ss_hot (drains, CMFB sense capacitor and 20 fF of wiring estimate), ``out_cap_ff`` of the gain testbench, which drives an AC current into the outputs at 100 MHz and takes its own load off (``signoff sim signoff/mdac.toml ota_gain --schematic``, 2026-12-20). The input was 0.15 pF before that run.
    * - Input pair
      - L = 1 um, W about 200 um
      - L = 1 um, W = 167.0 um (167 um drawn)
@@ -66,7 +66,7 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
    * - gm/Id of the folding sources
      - 5.5 (former input)
      - 5.6 (input)
-     - 5.58 on the OTA schematic at ss_hot, in the same run as the output capacitance above. It sets the sources' share of the OTA noise and their headroom (see Noise, supply and offset).
+     - 5.59 on the OTA schematic at ss_hot (``signoff sim signoff/mdac.toml ota_operating_point --schematic --corner ss_hot``, 2026-12-20). It sets the sources' share of the OTA noise and their headroom (see Noise, supply and offset).
    * - DC gain at the swing ends
      - at least 72 dB
      - 72 dB (71.5 dB required)

@@ -41,7 +41,7 @@ dict set stage_inputs noise switches_uv 30      ;# switches on in P2, the archit
 # Channel noise over 4kT gm at 10 MHz, ss and 125 C, from
 # `ngspice -b sizing/device_noise.sp` (one thread). The NMOS pair finger
 # reads 1.356 at gm/Id 10 and the sink finger 1.351 at 7.5, the PMOS
-# source finger 0.584 at 5.5.
+# source finger 0.585 at 5.6.
 dict set stage_inputs noise gamma_n 1.35        ;# input pair and sinks
 dict set stage_inputs noise gamma_p 0.58        ;# folding sources
 
