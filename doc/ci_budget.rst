@@ -114,4 +114,46 @@ The projection assumes that signoff keeps both cores busy. A step that runs on o
 
 The tests grew by the pedestal attempts' whole runs, the mirror extractions and the sizing's kit files, and now take a core-minute. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while a design study ran ngspice on up to three other cores of the same machine.
 
+.. list-table:: Landing of issue 10 (OTA schematic with its benches and rows, mdac configuration in CI), 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (29 cells, 10 OTA parts, the OTA schematic)
+     - 5
+     - 7.2
+     - 7.2
+     - 0.12
+     - 0.12
+   * - Unit tests and own checks (ring checks, tcltest and pytest, 804 cases, sizing)
+     - 5
+     - 262.5
+     - 271.1
+     - 4.52
+     - 4.4
+   * - signoff primitives (29 cells, 5 locked and 5 own rows at 5 corners, 1 fault)
+     - 15
+     - 43.2
+     - 222.5
+     - 3.71
+     - 1.9
+   * - signoff mdac: the OTA's six rows on its schematic at 5 corners
+     - 40
+     - 83.4
+     - 589.3
+     - 9.82
+     - 4.9
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 403.1
+     - 1096.8
+     - 18.28
+     - 11.3
+
+The unit tests now take four and a half core-minutes, nearly their whole budget of five. Most of it is the OTA testbenches run on their stand-ins and the operating-point testbench run on the OTA itself, each of which loads the kit. The mdac configuration runs the OTA's five row testbenches at five corners on one thread each, about 10 core-minutes. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, with no other work on the machine.
+
 The test step runs mostly in one Magic process, so on 2 cores its wall time stays near its processor time. signoff's two command-only benches (switch_resistance and switch_distortion) are not run by ``signoff run``, because no row uses them. switch_distortion costs about 8.6 core-minutes at five corners when it is run by hand with ``signoff sim``.
