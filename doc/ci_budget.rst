@@ -134,7 +134,7 @@ The tests grew by the pedestal attempts' whole runs, the mirror extractions and 
      - 262.5
      - 271.1
      - 4.52
-     - 4.4
+     - 4.5
    * - signoff primitives (29 cells, 5 locked and 5 own rows at 5 corners, 1 fault)
      - 15
      - 43.2
@@ -152,7 +152,7 @@ The tests grew by the pedestal attempts' whole runs, the mirror extractions and 
      - 403.1
      - 1096.8
      - 18.28
-     - 11.3
+     - 11.5
 
 The unit tests now take four and a half core-minutes, nearly their whole budget of five. Most of it is the OTA testbenches run on their stand-ins and the operating-point testbench run on the OTA itself, each of which loads the kit. The mdac configuration runs the OTA's five row testbenches at five corners on one thread each, about 10 core-minutes. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, with no other work on the machine.
 
