@@ -21,17 +21,23 @@ def dropped(text):
     return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in MESSAGES)]
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        sys.exit("usage: dropped_lines.py [LOG]")
+# The log named on the command line, or the run's own in signoff's run folder
+def run_log(arguments, script):
     if arguments:
         log = Path(arguments[0])
     elif os.environ.get("SIGNOFF_DIR"):
         log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
-        sys.exit("dropped_lines: no log given and SIGNOFF_DIR is not set")
+        sys.exit(f"{script}: no log given and SIGNOFF_DIR is not set")
     if not log.is_file():
-        sys.exit(f"dropped_lines: no log {log}")
+        sys.exit(f"{script}: no log {log}")
+    return log
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        sys.exit("usage: dropped_lines.py [LOG]")
+    log = run_log(arguments, "dropped_lines")
     text = log.read_text(errors="replace")
     if FINISHED not in text:
         sys.exit(f"dropped_lines: {log} holds no finished ngspice run")

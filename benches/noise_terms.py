@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from dropped_lines import run_log  # noqa: E402
 
 GAIN = re.compile(r"^closed_loop_gain = (\S+)\s*$", re.MULTILINE)
 ENTRY = re.compile(r"^(\S+) = (\S+)$")
@@ -164,14 +166,7 @@ def main(arguments):
     if not 1 <= len(arguments) <= 2:
         sys.exit("usage: noise_terms.py INSTANCE [LOG]")
     instance = arguments[0].lower()
-    if len(arguments) == 2:
-        log = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        sys.exit("noise_terms: no log given and SIGNOFF_DIR is not set")
-    if not log.is_file():
-        sys.exit(f"noise_terms: no log {log}")
+    log = run_log(arguments[1:], "noise_terms")
 
     try:
         gain = read_gain(log)
