@@ -37,17 +37,21 @@ def read_gain(log):
     return gain
 
 
+# Each line that is not blank, with its place for messages
+def numbered_lines(path, kind):
+    if not path.is_file():
+        raise NoiseError(f"no {kind} file {path}")
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.strip():
+            yield f"{path} line {index}", line
+
+
 # ngspice's show with altshow set: "NAME:" for each device, then
 # "model = ..." and one "PARAMETER VALUE" line for each parameter
 def read_operating_point(path):
-    if not path.is_file():
-        raise NoiseError(f"no operating point file {path}")
     devices = {}
     device = None
-    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        where = f"{path} line {index}"
-        if not line.strip():
-            continue
+    for where, line in numbered_lines(path, "operating point"):
         if not line[0].isspace() and line.endswith(":"):
             device = line[:-1]
             devices[device] = {}
@@ -71,13 +75,8 @@ def read_operating_point(path):
 # "onoise_total.DEVICE = V" and each of its parts "onoise_total.DEVICE.PART
 # = V". Devices at the top level take "_" for ".".
 def read_noise(path):
-    if not path.is_file():
-        raise NoiseError(f"no noise file {path}")
     values = {}
-    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        where = f"{path} line {index}"
-        if not line.strip():
-            continue
+    for where, line in numbered_lines(path, "noise"):
         match = ENTRY.match(line.strip())
         if not match:
             raise NoiseError(f"{where}: cannot read '{line.strip()}'")

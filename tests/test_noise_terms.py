@@ -34,6 +34,13 @@ def run_folder(tmp_path, **replaced):
     return folder
 
 
+# the message of a run on a changed folder, which must fail
+def refused(tmp_path, **replaced):
+    result = run("x1", run_folder(tmp_path, **replaced) / "run.log")
+    assert result.returncode != 0
+    return result.stderr
+
+
 def run(*arguments, environment=None):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
                           capture_output=True, text=True, env=environment, timeout=30)
@@ -95,18 +102,14 @@ def test_negative_drain_voltage_counts_by_magnitude(tmp_path):
 
 # KIT READINGS
 def test_kept_device_reading_nan_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"operating_point.txt": lambda text: text.replace("vds           3.84137e-13", "vds 2.5")})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "xswitchp2.xmn1.msky130_fd_pr__nfet_g5v0d10v5 is kept and reads nan" in result.stderr
+    message = refused(tmp_path, **{"operating_point.txt": lambda text: text.replace("vds           3.84137e-13", "vds 2.5")})
+    assert "xswitchp2.xmn1.msky130_fd_pr__nfet_g5v0d10v5 is kept and reads nan" in message
 
 
 def test_kept_device_reading_negative_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"noise_totals.txt": lambda text: text.replace(
+    message = refused(tmp_path, **{"noise_totals.txt": lambda text: text.replace(
         "xsink.xm1.msky130_fd_pr__nfet_g5v0d10v5 = 2.0e-05", "xsink.xm1.msky130_fd_pr__nfet_g5v0d10v5 = -2.0e-05")})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "is kept and reads -2e-05" in result.stderr
+    assert "is kept and reads -2e-05" in message
 
 
 # MISSING AND GARBLED INPUT
@@ -127,25 +130,19 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_log_without_gain_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"run.log": lambda text: text.replace("closed_loop_gain = 2\n", "")})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "0 closed_loop_gain lines" in result.stderr
+    message = refused(tmp_path, **{"run.log": lambda text: text.replace("closed_loop_gain = 2\n", "")})
+    assert "0 closed_loop_gain lines" in message
 
 
 def test_log_with_two_gains_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"run.log": lambda text: text + "closed_loop_gain = 2\n"})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "2 closed_loop_gain lines" in result.stderr
+    message = refused(tmp_path, **{"run.log": lambda text: text + "closed_loop_gain = 2\n"})
+    assert "2 closed_loop_gain lines" in message
 
 
 @pytest.mark.parametrize("gain", ["0", "-2", "nan", "two"])
 def test_unusable_gain_fails(tmp_path, gain):
-    folder = run_folder(tmp_path, **{"run.log": lambda text: text.replace("closed_loop_gain = 2", f"closed_loop_gain = {gain}")})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "closed_loop_gain" in result.stderr or "not a number" in result.stderr
+    message = refused(tmp_path, **{"run.log": lambda text: text.replace("closed_loop_gain = 2", f"closed_loop_gain = {gain}")})
+    assert "closed_loop_gain" in message or "not a number" in message
 
 
 def test_garbled_noise_line_fails(tmp_path):
@@ -165,33 +162,25 @@ def test_garbled_operating_point_fails(tmp_path):
 
 
 def test_noise_value_that_is_not_a_number_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"noise_totals.txt": lambda text: text.replace("= 1.0e-05\n", "= ten\n", 1)})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "'ten' is not a number" in result.stderr
+    message = refused(tmp_path, **{"noise_totals.txt": lambda text: text.replace("= 1.0e-05\n", "= ten\n", 1)})
+    assert "'ten' is not a number" in message
 
 
 def test_device_without_operating_point_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"operating_point.txt": lambda text: text.split("m.x1.xsink.xm1")[0]})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "no operating point for m.x1.xsink.xm1" in result.stderr
+    message = refused(tmp_path, **{"operating_point.txt": lambda text: text.split("m.x1.xsink.xm1")[0]})
+    assert "no operating point for m.x1.xsink.xm1" in message
 
 
 def test_device_without_noise_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"noise_totals.txt": lambda text: "\n".join(
+    message = refused(tmp_path, **{"noise_totals.txt": lambda text: "\n".join(
         line for line in text.splitlines() if "xstackn" not in line) + "\n"})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "no noise for 1 devices of x1" in result.stderr
+    assert "no noise for 1 devices of x1" in message
 
 
 def test_part_without_total_fails(tmp_path):
-    folder = run_folder(tmp_path, **{"noise_totals.txt": lambda text: text.replace(
+    message = refused(tmp_path, **{"noise_totals.txt": lambda text: text.replace(
         "onoise_total_r.x1.rwire = 1.0e-05\n", "")})
-    result = run("x1", folder / "run.log")
-    assert result.returncode != 0
-    assert "no total for r.x1.rwire" in result.stderr
+    assert "no total for r.x1.rwire" in message
 
 
 def test_other_instance_keeps_nothing(tmp_path):
