@@ -43,4 +43,24 @@ set primitive_sizes {
         switch_nmos_w20 {form nmos w 5  fingers 4}
         switch_cmos_w40 {form cmos w 10 fingers 4 p_fingers 10}
     }
+    inverter {
+        inverter_x1 {drive 1}
+        inverter_x2 {drive 2}
+        inverter_x4 {drive 4}
+    }
+    nand2 {
+        nand2_x1 {drive 1}
+        nand2_x2 {drive 2}
+        nand2_x4 {drive 4}
+    }
+    nor2 {
+        nor2_x1 {drive 1}
+        nor2_x2 {drive 2}
+        nor2_x4 {drive 4}
+    }
+    sr_latch {
+        sr_latch_x1 {drive 1}
+        sr_latch_x2 {drive 2}
+        sr_latch_x4 {drive 4}
+    }
 }

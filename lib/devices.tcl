@@ -60,7 +60,8 @@ proc kiesel::row_buses {width bus_width gap above below} {
 # to its bus, every gate has a poly contact above the row and a metal 1
 # stub up to its bus.
 # Gates and strips are lists of net names, with one more strip than gates.
-# Buses map a net to {layer ylo yhi}. Metal 2 buses get a via from the
+# Buses map a net to {layer ylo yhi}; a strip whose net has no bus gets
+# its contacts and li only. Metal 2 buses get a via from the
 # stub, and metal 1 bands are simply overlapped.
 proc kiesel::finger_row {type length width gates strips buses} {
     if {[llength $strips] != [llength $gates] + 1} {
@@ -83,6 +84,7 @@ proc kiesel::finger_row {type length width gates strips buses} {
     }
     set strip_bottom 0
     foreach net [lsort -unique $strips] {
+        if {![dict exists $buses $net]} continue
         set strip_bottom [expr {min($strip_bottom, [bus_reach $buses $net low])}]
     }
 
@@ -120,9 +122,11 @@ proc kiesel::finger_row {type length width gates strips buses} {
         paint [dict get $layer contact] [expr {$centre - $half_contact}] $low_contact [expr {$centre + $half_contact}] $high_contact
         paint li [expr {$centre - $half_contact}] [expr {$low_contact - [rule li_overhang]}] \
             [expr {$centre + $half_contact}] [expr {$high_contact + [rule li_overhang]}]
-        paint mcon [expr {$centre - $half_contact}] $low_contact [expr {$centre + $half_contact}] $high_contact
 
+        # a strip without a bus joins two series gates only
         set net [lindex $strips $index]
+        if {![dict exists $buses $net]} continue
+        paint mcon [expr {$centre - $half_contact}] $low_contact [expr {$centre + $half_contact}] $high_contact
         lassign [dict get $buses $net] bus_layer low high
         paint m1 [expr {$centre - $m1}] [expr {min($strip_bottom, $low)}] [expr {$centre + $m1}] $width
         if {$bus_layer eq "m2"} {

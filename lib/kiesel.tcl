@@ -3,7 +3,7 @@ namespace eval kiesel {
     variable units_per_um 1000
 }
 
-foreach part {parameters geometry netlist devices guard_ring differential_pair capacitor_array sampling_switch current_mirror differential_route} {
+foreach part {parameters geometry netlist devices guard_ring differential_pair capacitor_array sampling_switch current_mirror differential_route logic} {
     source [file join $kiesel::library $part.tcl]
 }
 
