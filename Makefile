@@ -38,7 +38,7 @@ test: layouts check-rings sizing
 .PHONY: check-rings
 check-rings: layouts
 	@pairs=$$(ls build/gds/pair_*.gds 2>/dev/null); \
-	others=$$(ls build/gds/mirror_*.gds build/gds/switch_*.gds 2>/dev/null); \
+	others=$$(ls build/gds/mirror_*.gds build/gds/switch_*.gds build/gds/inverter_*.gds build/gds/nand2_*.gds build/gds/nor2_*.gds build/gds/sr_latch_*.gds 2>/dev/null); \
 	parts=$$(tclsh cells/device_parts.tcl) || exit 1; \
 	if [ -z "$$pairs" ]; then echo "check-rings: no pair_*.gds in build/gds, run make layouts" >&2; exit 1; fi; \
 	"$${PYTHON_EXE:?PYTHON_EXE is not set}" checks/guard_rings.py $$pairs $$others $$parts
