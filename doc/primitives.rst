@@ -1236,6 +1236,219 @@ mirror_p_taps is sized like a folding source of the OTA and mirror_n_sink like i
 
 The ff_cold and ff_hot columns of the PMOS cells are the test of finding O1. We also drew a copy of mirror_p_small with cascode_body common (all cascodes and the bottom row in one n-well on VDD) and ran the same testbench on it at three corners with ``signoff sim`` on 2026-12-20, outside the configuration. It read +0.54 % at ff_hot, -0.15 % at ff_cold and -0.30 % at tt, against -0.31 %, -0.08 % and -0.14 % with own wells. The ff_hot error grows and changes sign with the well on VDD, as O1 describes, but in this testbench it stays far below the +6.2 % that the review reports for a 1:1 mirror at ff_hot, so we have not reproduced that figure.
 
+Logic family
+------------
+
+The logic family is the digital glue of the stage: clock phases, decision latches and switch drivers. It draws four functions at three drive strengths, every device thick oxide at L = 0.5 um. No matched device is drawn with it.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Function
+     - Cells
+     - Ports, in subcircuit order
+     - Finger width, NMOS / PMOS (um)
+     - Area (um2)
+   * - inverter
+     - inverter_x1, inverter_x2, inverter_x4
+     - A Y VDD VSS
+     - 1 / 2
+     - 69.9, 84.6, 114.1
+   * - NAND2
+     - nand2_x1, nand2_x2, nand2_x4
+     - A B Y VDD VSS
+     - 2 / 2
+     - 93.0, 125.4, 190.2
+   * - NOR2
+     - nor2_x1, nor2_x2, nor2_x4
+     - A B Y VDD VSS
+     - 1 / 4
+     - 113.9, 153.5, 232.9
+   * - SR latch
+     - sr_latch_x1, sr_latch_x2, sr_latch_x4
+     - S R Q QB VDD VSS
+     - 1 / 4
+     - 200.8, 297.7, 491.3
+
+The drive strength is the finger count of every device (1, 2 or 4). Devices in series are drawn at twice the width, so that each function drives about as strongly as the inverter of the same strength. The SR latch is two cross-coupled NOR2 gates, Q = NOR(R, QB) and QB = NOR(S, Q). S high sets Q, R high resets it, both low hold, and both high give Q = QB = 0.
+
+Each cell is two finger rows side by side: the NMOS row in a p ring on VSS and, right of it, the PMOS row in an n ring in n-well on VDD. A row repeats one unit of its function for each step of drive. A unit that ends on another net than it starts is mirrored in every second copy, so neighbouring copies share their joining strip. Metal 2 tracks run straight through both rings, the inputs above the rows and the outputs and the supply rail below. The rail is VSS under the NMOS ring and VDD under the PMOS ring, and a via ties each part to its ring. The latch's outputs also drive gates, so each has a second track above the rows, joined to its output track by a metal 1 jumper outside a ring (Q left of the NMOS ring, QB right of the PMOS ring). Inputs and outputs are ports on metal 2 in the middle of the cell, and VDD and VSS are ports on metal 1 on their rings. Every cell passes signoff's drc, lvs and pex alone in the whole run of ``signoff run signoff/primitives.toml`` on 2026-12-21, which also gives the areas (CELL.area_um2).
+
+Function and delay
+~~~~~~~~~~~~~~~~~~
+
+benches/logic_function.sp (bench ``logic``) runs all twelve cells together from VDD. The three strengths of a function share its inputs, which come from ideal sources with 0.1 ns edges and step through their states in 10 ns slots.
+
+.. list-table:: Input states
+   :header-rows: 1
+
+   * - Function
+     - Inputs
+     - States, one per slot
+   * - inverter
+     - A
+     - 0 1 0 1
+   * - NAND2, NOR2
+     - A B
+     - 00 10 11 01 00 11 00
+   * - SR latch
+     - S R
+     - reset, set, hold, reset, hold, set, hold
+
+Every output drives 100 fF, about the CK gate of switch_cmos_w40, the largest switch, with its wire. The transient runs with steps of at most 50 ps, and the operating-point search is bounded by count.
+
+The post script benches/logic_function.py reads the waveforms that the deck writes to logic_function.txt in the run folder. The 50 % crossings of the inputs start the states, where crossings less than 0.1 ns apart start one state. Every input and output is sampled 0.1 ns before the next state starts and at the end of the run. An input must then be above 90 % of VDD or below 10 %. An output is wrong when it is not above 90 % of VDD for a 1 or not below 10 % for a 0, and the latch is expected to hold the level of its last set or reset. Each crossing of VDD/2 by an output is timed from the last input crossing before it. The script prints a line for each transition and for each cell, then ``wrong_outputs`` and ``delay_ns``, the worst delay of all cells. The own row logic_function holds ``wrong_outputs`` to 0, and the delay is printed only.
+
+The script fails the run on a missing, short or unreadable file, a missing vector, an input at neither level, a latch hold with no known state before it, and a function that was not driven through every state (both inverter inputs, all four input pairs, and set, reset and hold at both levels for the latch). The last catches an input source that ngspice holds at 0 V.
+
+The deck also reads back every load. Each load hangs from its output through a 0 V sense source that carries 1 V of AC, and at 1 kHz the current through it gives the load's capacitance, because the load's reactance is about a million times the output resistance of any cell. The own row logic_load holds these 15 readings between 99 fF and 101 fF. A load line that ngspice drops fails the dropped-line check, and without that check it reads 0 fF.
+
+.. list-table:: Extracted cells, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-21
+   :header-rows: 1
+
+   * - Corner
+     - Wrong outputs
+     - Worst delay (ns)
+     - Loads (fF)
+   * - tt
+     - 0
+     - 1.688 (sr_latch_x1)
+     - 100, all 15
+   * - ss_cold
+     - 0
+     - 1.636 (sr_latch_x1)
+     - 100, all 15
+   * - ss_hot
+     - 0
+     - 2.162 (sr_latch_x1)
+     - 100, all 15
+   * - ff_cold
+     - 0
+     - 1.372 (sr_latch_x1)
+     - 100, all 15
+   * - ff_hot
+     - 0
+     - 1.800 (sr_latch_x1)
+     - 100, all 15
+
+.. list-table:: Worst delay of each cell in ns, same run
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - inverter_x1
+     - 0.626
+     - 0.610
+     - 0.764
+     - 0.518
+     - 0.644
+   * - inverter_x2
+     - 0.334
+     - 0.326
+     - 0.406
+     - 0.279
+     - 0.344
+   * - inverter_x4
+     - 0.192
+     - 0.188
+     - 0.231
+     - 0.161
+     - 0.197
+   * - nand2_x1
+     - 0.665
+     - 0.648
+     - 0.812
+     - 0.549
+     - 0.684
+   * - nand2_x2
+     - 0.375
+     - 0.366
+     - 0.457
+     - 0.312
+     - 0.386
+   * - nand2_x4
+     - 0.232
+     - 0.227
+     - 0.282
+     - 0.194
+     - 0.238
+   * - nor2_x1
+     - 0.643
+     - 0.607
+     - 0.799
+     - 0.518
+     - 0.682
+   * - nor2_x2
+     - 0.361
+     - 0.347
+     - 0.460
+     - 0.295
+     - 0.384
+   * - nor2_x4
+     - 0.227
+     - 0.222
+     - 0.295
+     - 0.189
+     - 0.246
+   * - sr_latch_x1
+     - 1.688
+     - 1.636
+     - 2.162
+     - 1.372
+     - 1.800
+   * - sr_latch_x2
+     - 1.014
+     - 0.980
+     - 1.300
+     - 0.825
+     - 1.086
+   * - sr_latch_x4
+     - 0.674
+     - 0.649
+     - 0.864
+     - 0.547
+     - 0.724
+
+The latch is slowest, because the output that follows the other one passes two NOR2 gates. Each x1 cell is slowest when its PMOS side pulls up. The cells are slower hot than cold at both process corners, so ss_hot is the slowest corner and ff_cold the fastest.
+
+Hand comparison
+^^^^^^^^^^^^^^^
+
+The falling output of inverter_x1 at tt is compared with t = C VDD / (2 I). I is the on-current of the kit's nfet_g5v0d10v5 at W = 1 um, L = 0.5 um and VGS = VDS = 3.3 V. C is the 100 fF load plus the cell's own output capacitance. benches/logic_on_current.sp reads both. It holds a copy of inverter_x1 with A at VDD and Y at VDD/2, as at the 50 % point of the transition, and 1 V of AC on Y gives the capacitance from Y to every other net and, once more, the part from Y to A, which counts twice because input and output swing in opposite directions. Another copy with Y at VDD must carry the same current as the kit device, which checks that the deck found its cell.
+
+.. list-table:: inverter_x1, falling output at tt, ``signoff sim signoff/primitives.toml logic_on_current --corner tt`` and ``signoff sim signoff/primitives.toml logic --corner tt`` (``--schematic`` for the schematic), 2026-12-21
+   :header-rows: 1
+
+   * - Netlist
+     - I (uA)
+     - Own capacitance (fF)
+     - Hand delay (ns)
+     - Bench delay (ns)
+     - Bench over hand
+   * - schematic
+     - 346.37
+     - 1.83
+     - 0.485
+     - 0.526
+     - 1.085
+   * - extracted
+     - 346.37
+     - 5.54
+     - 0.503
+     - 0.546
+     - 1.085
+
+The bench reads 8.5 % above the hand value on both netlists. The hand value takes the full on-current from the first instant, while in the bench the NMOS turns on during the input edge and its current falls with its drain voltage before the output reaches VDD/2. The extracted cell adds its drain junctions and wiring, 3.7 fF more on Y. The test logic-hand-delay in tests/logic_function.test runs both decks on the schematic and requires the two to agree within 35 %, which a factor of 2 either way would fail.
+
+Tests
+^^^^^
+
+tests/logic_function.test runs the deck on a stand-in of ideal cells (tests/cases/logic_stand_in_and.spice), in which each output follows its function through a resistor of 4 kohm, 2 kohm or 1 kohm by drive, and nand2_x1 is an AND. The AND gives 7 wrong outputs, one in every state, and no other cell gives any. Every cell's worst delay lies within 15 ps of R C ln 2, or twice that for the latch, and the worst of all is that of sr_latch_x1 (0.555 ns by hand). Loads of 101.1 fF and 98.9 fF on two outputs read as such and lie outside logic_load, and a load line without a value fails the dropped-line check. The same deck on the library's schematic cells at tt gives no wrong output. tests/test_logic_function.py gives the post script small hand-written waveform files in tests/cases: a correct run of one cell of each function, outputs at 0.89 VDD and 0.11 VDD (wrong) and at 0.91 VDD and 0.09 VDD (right), a latch that loses its state while holding, two cells with delays of 0.25 ns and 0.45 ns in both orders, and each input that it must refuse.
+
 Testbench self-checks
 ---------------------
 

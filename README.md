@@ -14,13 +14,13 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three, mirror_p_taps, mirror_n_sink | DRC, LVS, extraction and the mirror_ratio row in signoff |
 | `differential_route` | route_short, route_long, route_m3 | DRC, LVS, extraction and the route_imbalance row in signoff |
 | `sampling_switch` | switch_* | see doc/primitives.rst |
-| logic family | | not drawn yet |
+| logic family | inverter_x1, inverter_x2, inverter_x4, nand2_x1, nand2_x2, nand2_x4, nor2_x1, nor2_x2, nor2_x4, sr_latch_x1, sr_latch_x2, sr_latch_x4 | DRC, LVS, extraction and the logic_function row in signoff |
 
 | Stage cell | Source | State |
 |---|---|---|
 | `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its five own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 
-Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
+Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance, each logic output's load), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
 
