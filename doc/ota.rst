@@ -13,7 +13,7 @@ Topology
 
 Each output swings from 1.1 V to 2.2 V, and two saturated devices must fit on each side of that swing at the lowest supply of 3.0 V (Stage sizing, Noise, supply and offset). A telescopic cascode would stack the input pair in the same branch as the output and leave no room for it. Folding the pair's current into a PMOS branch keeps the pair out of the output branch, and the input common mode (VCM, 1.65 V) is then free of the output's.
 
-We use an NMOS input pair because it gives the gm that the stage sizing asks for with less gate area than a PMOS pair, and its gate is part of Cp and therefore of the feedback factor. The operating-point testbench reads 1.93 mS at ss_hot and 1.98 mS at ff_hot (``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20). The sizing asked 1.92 mS when the OTA was sized, and asks 2.00 mS per device at 125 C since it took in the OTA's measured output capacitance (Stage sizing, Derived values). The OTA keeps its 194 uA, because its own step row holds a wide margin (Results). With the inputs at 1.65 V the tail node sits at 0.47 V to 0.64 V over the corners, which leaves the tail 0.24 V to 0.31 V of margin.
+We use an NMOS input pair because it gives the gm that the stage sizing asks for with less gate area than a PMOS pair, and its gate is part of Cp and therefore of the feedback factor. The operating-point testbench reads 1.93 mS at ss_hot and 1.98 mS at ff_hot (``signoff sim signoff/mdac.toml ota_operating_point --schematic``, 2026-12-20). The sizing asked 1.92 mS when the OTA was sized, and 2.00 mS per device at 125 C once it took in the OTA's measured output capacitance. The OTA kept its 194 uA, because its own step row holds a wide margin (Results). Since it took in the clock generator's measured delay from CLK to P2 the sizing asks 2.29 mS (Stage sizing, Derived values), and the OTA has not been resized for that. With the inputs at 1.65 V the tail node sits at 0.47 V to 0.64 V over the corners, which leaves the tail 0.24 V to 0.31 V of margin.
 
 The pair's drains (FOLDP and FOLDN) are the middle nets of the fold mirror's two output branches, which the mirror brings out as ports with ``taps on``. Each folding source carries 428 uA, of which 194 uA goes to its input device and 234 uA to the output branch, so the branch keeps about 40 uA when the pair is fully steered.
 

@@ -5,7 +5,7 @@ The capacitors, the input pair and the OTA currents of the stage are derived fro
 
 The comparator thresholds and the RSD offset tolerance are derived in the same run from the RSD equations of the pipeline thesis (SCALES, a pipeline ADC simulator for space video conversion). Every bench or check that needs a threshold or the tolerance must take it from ``sizing/stage.param`` or ``sizing/stage.tcl``. A test recomputes both from the equations and scans benches/, checks/, analysis/, schematics/, cells/ and views/ for any file that sets them itself.
 
-Every figure below comes from ``tclsh sizing/size_stage.tcl`` on the committed inputs with PDK_ROOT=/opt/pdk, run on 2026-12-20, unless it names another run.
+Every figure below comes from ``tclsh sizing/size_stage.tcl`` on the committed inputs with PDK_ROOT=/opt/pdk, run on 2026-12-21, unless it names another run.
 
 Derived values
 --------------
@@ -29,39 +29,43 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.33 pF for the OTA's own output capacitance, which the starting size left out. The OTA schematic reads 0.326 pF per output at ss_hot (drains, CMFB sense capacitor and 20 fF of wiring estimate), ``out_cap_ff`` of the gain testbench, which drives an AC current into the outputs at 100 MHz and takes its own load off (``signoff sim signoff/mdac.toml ota_gain --schematic``, 2026-12-20). The input was 0.15 pF before that run.
    * - Input pair
      - L = 1 um, W about 200 um
-     - L = 1 um, W = 167.0 um (167 um drawn)
-     - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 6 % of the current and widen the pair by 68 % (a sweep of the gm/Id input with the script's own procs).
+     - L = 1 um, W = 191.4 um (192 um drawn)
+     - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 5 % of the current and widen the pair by 69 % (a sweep of the gm/Id input with the script's own procs).
    * - Cp
      - about 0.3 pF, 0.27 pF of it gate
-     - 0.338 pF, 0.308 pF of it gate
+     - 0.383 pF, 0.353 pF of it gate
      - Cgg is 1.846 fF/um at ss, 125 C in the device run.
    * - Feedback factor f
      - about 0.43
-     - 0.427 nominal, 0.435 high, 0.418 low
-     - About the same. The wider pair's gate makes up for the smaller capacitors.
+     - 0.419 nominal, 0.427 high, 0.409 low
+     - A little lower. The wider pair's gate outweighs the smaller capacitors.
    * - Effective load in P2
      - about 2.95 pF
-     - 3.50 pF at high capacitance
+     - 3.51 pF at high capacitance
      - The kit's high corner raises both the MIM density (2.23 fF/um2) and the edge offset (0.245 um), so a 7.7 um unit grows by 14.2 %, not 11 %. The output capacitance above adds the rest.
    * - Start of P2
      - zero, from the output reset
-     - 0.644 of an opposite previous residue at high capacitance (0.635 nominal, 0.624 low)
-     - The next stage's Cs and Cf still hold our previous residue and share it with our reset output (see below). The largest step is 2.287 V, from 1.287 V (0.644 of the 2.0 V clip) after an over-range input to the -1.0 V residue of a full-scale sample.
+     - 0.642 of an opposite previous residue at high capacitance (0.633 nominal, 0.622 low)
+     - The next stage's Cs and Cf still hold our previous residue and share it with our reset output (see below). The largest step is 2.284 V, from 1.284 V (0.642 of the 2.0 V clip) after an over-range input to the -1.0 V residue of a full-scale sample.
+   * - Delay from CLK to P2
+     - 1.5 ns, the non-overlap alone
+     - 6.79 ns (input)
+     - The clock generator's ``clk_to_p2_ns`` on its schematic at ss_hot, the worst of the five corners (``signoff run signoff/mdac.toml --only spec``, 2026-12-21). It holds P1E's lead, the edge of P1 and the gap before P2 (Clock phases and decision logic, Timing).
    * - Closed-loop time constant
      - at most 4.3 ns
-     - 4.02 ns
-     - Slewing is modelled (16.0 ns at the 2.287 V step) and only the non-overlap (1.5 ns) and the decision (3.0 ns) are taken off, so 29.5 ns of linear settling remain from 0.460 V to 0.3 mV (7.3 time constants).
+     - 3.58 ns
+     - Slewing is modelled (13.9 ns at the 2.284 V step) and only the delay from CLK to P2 (6.79 ns) and the decision (3.0 ns) are taken off, so 26.3 ns of linear settling remain from 0.468 V to 0.3 mV (7.4 time constants).
    * - gm per input device
      - about 1.6 mS
-     - 2.00 mS at 125 C
+     - 2.29 mS at 125 C
      - Follows from the time constant.
    * - Input device current
      - about 170 uA
-     - 200.1 uA
-     - Follows from the time constant and gm/Id. A start of P2 from zero would ask for 149.9 uA (see Start of the amplify phase).
+     - 229.3 uA
+     - Follows from the time constant and gm/Id. A start of P2 from zero would ask for 171.8 uA (see Start of the amplify phase).
    * - OTA currents
      - tail 0.34 mA, two folding branches of 0.34 mA, 1.0 mA total
-     - tail 400 uA, folding sources 450 uA each, output branches 250 uA, 0.900 mA total
+     - tail 459 uA, folding sources 516 uA each, output branches 287 uA, 1.032 mA total
      - The VDD current of the folded cascode is that of its two folding sources. Each carries one input device and one output branch, and the branch is 1.25 times the input device current, so it stays on while the pair is fully steered.
    * - gm/Id of the folding sources
      - 5.5 (former input)
@@ -70,7 +74,7 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
    * - DC gain at the swing ends
      - at least 72 dB
      - 72 dB (71.5 dB required)
-     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.418 asks for 71.5 dB, rounded up to a whole dB.
+     - Same. The 0.7 mV share at a 1.1 V residue and f = 0.409 asks for 71.7 dB, rounded up to a whole dB.
    * - Cs/Cf allowance, systematic
      - 0.04 %
      - 0.02 %
@@ -89,10 +93,10 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1 / 0.25, from the quantisation level.
    * - Supply current
      - about 1.2 mA
-     - 1.12 mA
-     - Smaller OTA, other currents as estimated by the architecture of the stage.
+     - 1.25 mA
+     - OTA about as estimated, other currents as estimated by the architecture of the stage.
 
-The sizing now asks 200.1 uA per input device and a pair of 167 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row reads at most 0.117 mV at 45.5 ns (ss_hot, ``ota_step_error`` on the schematic, whole ``signoff run signoff/mdac.toml`` of 2026-12-20), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery).
+The sizing now asks 229.3 uA per input device and a pair of 192 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row reads at most 0.117 mV at 45.5 ns (ss_hot, ``ota_step_error`` on the schematic, whole ``signoff run signoff/mdac.toml`` of 2026-12-20), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its step row still reads the error 45.5 ns after the step, while the sizing now leaves 40.21 ns.
 
 Residue budget
 --------------
@@ -110,46 +114,46 @@ The budget shares of the architecture of the stage are kept, except the systemat
      - Injection and reference
      - Sum
    * - ±0.20 V, ±1 (threshold 50 mV early, worst)
-     - 0.361
-     - 0.036
+     - 0.369
+     - 0.037
      - 0.160
      - 0.727
      - 0.400
-     - 1.684
+     - 1.693
    * - +0.2625 V, +1 (nearest ramp level)
-     - 0.286
-     - 0.027
+     - 0.292
+     - 0.028
      - 0.148
      - 0.670
      - 0.400
-     - 1.531
+     - 1.538
    * - +0.30 V, 0 (threshold 50 mV late)
-     - 0.361
-     - 0.036
+     - 0.369
+     - 0.037
      - 0.060
      - 0.273
      - 0.400
-     - 1.129
+     - 1.139
    * - ±1.05 V, ±1 (ramp ends)
-     - 0.661
-     - 0.106
+     - 0.676
+     - 0.108
      - 0.010
      - 0.045
      - 0.400
-     - 1.223
+     - 1.239
    * - ±1.00 V, ±1 after an over-range input (recovery row)
-     - 0.601
+     - 0.614
      - 0.300
      - 0
      - 0
      - 0.400
-     - 1.301
+     - 1.314
 
-The budget closes. The worst point is at ±0.20 V with D = ±1, where a comparator 50 mV early leaves |Vin - D Vref| at 0.80 V and both Cs/Cf terms peak. The total with the reserve is 1.984 mV against 2.0 mV. The sum of the ramp's peaks would be 2.054 mV. The recovery sample totals 1.601 mV with the reserve. The rows other than the worst point and the recovery sample were evaluated with the script's own procs at the committed result.
+The budget closes. The worst point is at ±0.20 V with D = ±1, where a comparator 50 mV early leaves |Vin - D Vref| at 0.80 V and both Cs/Cf terms peak. The total with the reserve is 1.993 mV against 2.0 mV. The sum of the ramp's peaks would be 2.071 mV. The recovery sample totals 1.614 mV with the reserve. The rows other than the worst point and the recovery sample were evaluated with the script's own procs at the committed result.
 
 Signs are taken at their worst. The finite gain and settling errors both pull the residue towards zero, and the Cs/Cf, injection and reference terms can have either sign. Settling at every ramp point starts from the largest residue of the opposite sign (see below).
 
-The budget does not carry the OTA's settled step error yet. On the OTA schematic the flip-around step settles 0.90 mV to 1.25 mV short of a 1.1 V output (``static_error_mv`` of ota_step, whole ``signoff run signoff/mdac.toml`` of 2026-12-20). That is 1.4 to 1.9 times the budget's gain term at the same output (0.661 mV, the finite gain term of the ramp ends above). tests/sizing.test holds this as the listed miss sizing-gain-term-covers-ota, and the OTA notes give the cause (Not met or not done).
+The budget does not carry the OTA's settled step error yet. On the OTA schematic the flip-around step settles 0.90 mV to 1.25 mV short of a 1.1 V output (``static_error_mv`` of ota_step, whole ``signoff run signoff/mdac.toml`` of 2026-12-20). That is 1.3 to 1.8 times the budget's gain term at the same output (0.676 mV, the finite gain term of the ramp ends above). tests/sizing.test holds this as the listed miss sizing-gain-term-covers-ota, and the OTA notes give the cause (Not met or not done).
 
 Random Cs/Cf mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -162,7 +166,7 @@ Every unit is drawn on its own, so a bank of n units has a relative sigma of k /
 - high capacitance (dw = 0.245 um): 0.0296 %
 - low capacitance (dw = 0.055 um): 0.0303 %
 
-The budget takes the largest, at the low corner, so the random term is 0.0909 % at 3 sigma and costs 0.727 mV at |Vin - D Vref| = 0.80 V. With the former 0.04 % systematic allowance the worst point would sum to 1.844 mV, 2.144 mV with the reserve.
+The budget takes the largest, at the low corner, so the random term is 0.0909 % at 3 sigma and costs 0.727 mV at |Vin - D Vref| = 0.80 V. With the former 0.04 % systematic allowance the worst point would sum to 1.853 mV, 2.153 mV with the reserve.
 
 We re-closed the budget by halving the systematic ratio share from 0.3 mV to 0.15 mV, which moves the systematic Cs/Cf allowance from 0.04 % to 0.02 %. The allowance is rounded down to whole 0.01 %, and 0.02 % is the largest that closes. The primitive's cap_stage (8-unit banks of 8 um) reads -0.007 % to -0.001 % after extraction (Primitive notes, capacitor_array, Ratio, whole primitives run of 2026-12-20), which leaves room for the stage's own routes. The other allowances cost more:
 
@@ -197,13 +201,13 @@ Start of the amplify phase
 Our outputs are shorted during P1, so the differential output is zero when P2 starts. At the same edge the next stage enters its own sampling phase, and its input switches connect the bottom plates of its Cs and Cf to OUTP and OUTN. Those capacitors still hold the residue that we gave the next stage one cycle earlier (design review of the stage plan, S2). Before the OTA can respond, charge is shared between two groups:
 
 - the next stage's Cs + Cf (Cn, 1.972 pF nominal), at the previous residue Vprev
-- our own output node at zero (Co, 1.135 pF nominal), which holds the next stage's comparator units (8 x 30 fF, whose bottom plates sat at VCM), the OTA's own output capacitance (0.33 pF) and Cf in series with Cs + Cp
+- our own output node at zero (Co, 1.143 pF nominal), which holds the next stage's comparator units (8 x 30 fF, whose bottom plates sat at VCM), the OTA's own output capacitance (0.33 pF) and Cf in series with Cs + Cp
 
-Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co) Vprev. Cn + Co is the effective load of eq. 4-24, so the fraction is (Cs + Cf) / Ceff of the stage itself, 0.635 nominal, 0.644 high and 0.624 low. Settling is sized at the high corner, and the script takes 0.644 there.
+Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co) Vprev. Cn + Co is the effective load of eq. 4-24, so the fraction is (Cs + Cf) / Ceff of the stage itself, 0.633 nominal, 0.642 high and 0.622 low. Settling is sized at the high corner, and the script takes 0.642 there.
 
-The worst previous residue has the opposite sign. Every ramp point therefore starts 0.644 x 1.1 V = 0.708 V on the far side of zero, and the largest ramp step is 1.808 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.287 V and must reach -1.0 V, a step of 2.287 V.
+The worst previous residue has the opposite sign. Every ramp point therefore starts 0.642 x 1.1 V = 0.706 V on the far side of zero, and the largest ramp step is 1.806 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.284 V and must reach -1.0 V, a step of 2.284 V.
 
-The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 200.1 uA, 33.5 % above the 149.9 uA that the same inputs ask for with P2 starting from zero (the script with its start fraction held at zero and the residue limit lifted, in a scratch copy, 2026-12-20). The step alone accounts for 30.3 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The sizing therefore asks the OTA for 0.900 mA (tail 400 uA, folding sources 450 uA each, output branches 250 uA), and 1.000 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.742 mV, 2.042 mV with the reserve, so the recovery step is the one that sets the current.
+The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 229.3 uA, 33.5 % above the 171.8 uA that the same inputs ask for with P2 starting from zero (the script with its start fraction held at zero and the residue limit lifted, in a scratch copy, 2026-12-21). The step alone accounts for 29.9 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The sizing therefore asks the OTA for 1.032 mA (tail 459 uA, folding sources 516 uA each, output branches 287 uA), and 1.132 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.751 mV, 2.051 mV with the reserve, so the recovery step is the one that sets the current.
 
 Noise, supply and offset
 ------------------------
@@ -218,29 +222,29 @@ Noise, supply and offset
      - Total
    * - nominal
      - 74.7
-     - 83.3
+     - 84.0
      - 30
-     - 115.8
+     - 116.3
    * - high
      - 69.9
-     - 77.8
+     - 78.3
      - 30
-     - 108.8
+     - 109.2
    * - low
      - 80.1
-     - 89.6
+     - 90.4
      - 30
-     - 123.9
+     - 124.5
 
 The OTA term takes the channel noise that the kit's models give (see Device noise run): 1.35 times 4kT gm for the NMOS pair and sinks, and 0.58 times 4kT gm for the PMOS folding sources. With the sources at gm/Id 5.6 and the sinks at 7.5, the sources and sinks add 1.48 times the pair's own noise power. The switch term is the architecture's estimate and will be replaced by the noise bench's hand terms (design review, B4).
 
-We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The term gave 85.4 uV with the former 0.15 pF at the outputs. The measured output capacitance raises Ceff, and the present term gives 83.3 uV, 13 % below the whole figure and 9 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
+We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The term gave 85.4 uV with the former 0.15 pF at the outputs. The measured output capacitance raises Ceff, the wider pair lowers f, and the present term gives 84.0 uV, 12 % below the whole figure and 8 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
 
-The supply current is 0.900 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.120 mA against 1.5 mA.
+The supply current is 1.032 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.252 mA against 1.5 mA.
 
 Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.714 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
 
-The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.69 mV at 3 sigma at the input and 6.31 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 246.8 mV for the comparators against their 50 mV limit.
+The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.51 mV at 3 sigma at the input and 6.01 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 247.0 mV for the comparators against their 50 mV limit.
 
 RSD thresholds and offset tolerance
 -----------------------------------
@@ -414,29 +418,29 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 2 x 1.1261 + 8 x 0.0351 + 0.33
      - 2.863 pF
    * - Cp
-     - 0.03 + 1.846 x 166.97 / 1000
-     - 0.338 pF
+     - 0.03 + 1.846 x 191.42 / 1000
+     - 0.383 pF
    * - f at high capacitance
-     - 1.1261 / (2.2522 + 0.3382)
-     - 0.435
+     - 1.1261 / (2.2522 + 0.3833)
+     - 0.427
    * - Ceff at high capacitance
-     - 2.8631 + 1.1261 x 1.4643 / 2.5904
-     - 3.500 pF
+     - 2.8631 + 1.1261 x 1.5094 / 2.6355
+     - 3.508 pF
    * - Start fraction at high capacitance
-     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.33 + 1.1261 x 1.4643 / 2.5904)
-     - 0.644
+     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.33 + 1.1261 x 1.5094 / 2.6355)
+     - 0.642
    * - Recovery step
-     - 1.0 + 0.6436 x 2.0
-     - 2.287 V
+     - 1.0 + 0.6420 x 2.0
+     - 2.284 V
    * - Input device current
-     - 3.500 pF / 45.5 ns x ((2.287 - 0.460) / 2 + ln(0.460 / 0.3 mV) / 4.347)
-     - 200.1 uA
+     - 3.508 pF / 40.21 ns x ((2.284 - 0.468) / 2 + ln(0.468 / 0.3 mV) / 4.273)
+     - 229.3 uA
    * - Time constant
-     - 3.500 pF / (0.4347 x 2.001 mS)
-     - 4.02 ns
+     - 3.508 pF / (0.4273 x 2.293 mS)
+     - 3.58 ns
    * - DC gain at the swing ends
-     - (1.1 / 0.7 mV - 1) / 0.4175
-     - 71.5 dB, 72 dB
+     - (1.1 / 0.7 mV - 1) / 0.4086
+     - 71.7 dB, 72 dB
    * - Cs/Cf allowance, systematic
      - 0.15 mV / 0.75 V
      - 0.02 %
@@ -447,26 +451,26 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 3 x 0.0303 % x 0.80 V
      - 0.727 mV
    * - Settling at the worst point
-     - 0.460 x exp(-(45.5 ns - (0.6 + 0.644 x 1.1 - 0.460) / 114.3 V/us) / 4.024 ns)
-     - 0.036 mV
+     - 0.468 x exp(-(40.21 ns - (0.6 + 0.642 x 1.1 - 0.468) / 130.8 V/us) / 3.580 ns)
+     - 0.037 mV
    * - Worst point
-     - 0.6 / (1 + 0.4175 x 3981) + 0.036 + 0.0002 x 800 mV + 0.727 + 0.4
-     - 1.684 mV
+     - 0.6 / (1 + 0.4086 x 3981) + 0.037 + 0.0002 x 800 mV + 0.727 + 0.4
+     - 1.693 mV
    * - Recovery sample
-     - 1.0 / (1 + 0.4175 x 3981) + 0.3 + 0.4
-     - 1.301 mV
+     - 1.0 / (1 + 0.4086 x 3981) + 0.3 + 0.4
+     - 1.314 mV
    * - Sampled noise, nominal
      - sqrt(2kT / 1.972 pF)
      - 74.7 uV
    * - OTA noise, nominal
-     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.6 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4268 x 3.107 pF x 4))
-     - 83.3 uV
+     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.6 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4186 x 3.115 pF x 4))
+     - 84.0 uV
    * - OTA offset at the output
-     - 3 x sqrt(2) x 8.2 / sqrt(166.97) / 0.4268
-     - 6.31 mV
+     - 3 x sqrt(2) x 8.2 / sqrt(191.42) / 0.4186
+     - 6.01 mV
    * - Supply current
-     - 4.5 x 200.1 uA + 0.22 mA
-     - 1.120 mA
+     - 4.5 x 229.3 uA + 0.22 mA
+     - 1.252 mA
 
 Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input. The random term is pushed 1 uV past and 1 uV inside the residue limit through a scratch copy of the kit with the coefficient scaled, and the recovery sum against a recovery limit 1 uV below and above it. Made-up kit roots in tests/cases/sizing_kit hold a garbled, a missing and a repeated coefficient, a MIM model without its mismatch term and a kit without its global model file, and the kit name nokit stands for a kit that is not there.
 

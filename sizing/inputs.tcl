@@ -54,7 +54,11 @@ dict set stage_inputs corner mim_high {density 2.23 offset 0.245}
 dict set stage_inputs corner mim_low {density 1.78 offset 0.055}
 
 # TIMING
-dict set stage_inputs timing nonoverlap_ns 1.5  ;# CLK edge to P2, P1E and the gap after P1 included
+# nonoverlap_ns runs from CLK falling to P2 rising, with P1E's lead and the
+# gap after P1. It is clk_to_p2_ns of the clock_phases testbench on the
+# schematic, 6.79 ns at ss_hot, the worst of the five corners
+# (`signoff run signoff/mdac.toml --only spec`, 2026-12-21).
+dict set stage_inputs timing nonoverlap_ns 6.79
 dict set stage_inputs timing decision_ns 3.0    ;# regeneration left after the gap at 12.5 mV overdrive, decode and sub-DAC drive
 
 # RAMP
