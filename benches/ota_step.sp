@@ -169,7 +169,7 @@ option reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
 tran 0.02n 420n 0 0.05n
 let vod = v(outp) - v(outn)
 meas tran start_level find vod at=19n
-meas tran level_at find vod at=65.5n
+meas tran level_at find vod at=60.21n
 meas tran late_level find vod at=320n
 meas tran final_level find vod at=420n
 let step_error_mv = 1000 * abs(level_at - final_level)

@@ -342,7 +342,7 @@ Not met or not done
 - The loads are estimates, because the stage's switches are not drawn yet.
 - The sizing's current input for clock phases, drivers and logic (0.10 mA) has not been replaced by the measured 0.25 mA. The stage's supply would then be about 1.41 mA against its 1.5 mA row.
 - P1 and P1B take 0.54 ns from 10 % to 90 % at ss_hot into 1 pF, against the 0.5 ns or faster at which the input switch's pedestal stays at its reference figures (Primitive notes, sampling_switch). With the estimated 0.7 pF to 0.8 pF they would be faster. The pedestal with the generator's own edges has not been run.
-- The OTA has not been resized for the delay from CLK to P2, and its step row still reads the error 45.5 ns after the step (Stage sizing, Derived values).
+- The OTA has not been resized for the delay from CLK to P2. Its step row now reads the error 40.21 ns after the step and holds (OTA notes, Results), but the OTA carries less current than the sizing asks (Stage sizing, Derived values).
 
 Decision logic
 --------------

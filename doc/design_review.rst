@@ -56,7 +56,7 @@ Findings
      - Settling was sized at 27 C. With a constant IBIAS, gm/Id of the input device falls from 15 at -40 C to 9.6 at 125 C, so at ss, 125 C with high MIM capacitance tau grows to 6.4 to 6.9 ns and the error to 2.2 to 2.7 mV.
      - major
      - gm is sized at 125 C with high capacitance and the real Cp (about 1.6 mS, 170 uA per input device). The crossings add ss and ff at 125 C, 3.0 V, high capacitance.
-     - The sizing script sizes gm at 125 C with the high MIM corner and the pair's own Cp, now 2.00 mS and 200.1 uA per input device after S2 and the OTA's measured output capacitance (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 (6.79 ns) it asks 2.29 mS and 229.3 uA (``tclsh sizing/size_stage.tcl``, 2026-12-21), and the OTA has not been resized for that. The OTA as designed carries 194 uA per input device, and its own step row reads 0.117 mV at ss_hot and 0.102 mV at ff_hot against 1.0 mV (``ota_step_error`` on the schematic, whole ``signoff run signoff/mdac.toml``, 2026-12-20). ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:spec:residue_error``. The crossing runs wait on ``plan:crossings:stage``.
+     - The sizing script sizes gm at 125 C with the high MIM corner and the pair's own Cp, now 2.00 mS and 200.1 uA per input device after S2 and the OTA's measured output capacitance (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 (6.79 ns) it asks 2.29 mS and 229.3 uA (``tclsh sizing/size_stage.tcl``, 2026-12-21), and the OTA has not been resized for that. The OTA as designed carries 194 uA per input device, and its own step row, read 40.21 ns after the step since the clock was measured, gives 0.537 mV at ss_hot and 0.475 mV at ff_hot against 1.0 mV (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:spec:residue_error``. The crossing runs wait on ``plan:crossings:stage``.
    * - R4
      - The CMFB node touches only capacitors and gates, so ngspice finds no operating point and the node starts at 0 V with the sinks off. With Cr/Cc of 1/4 the common mode needs 23 to 25 cycles, so the first 8 to 25 ramp levels and most of a 20-cycle supply average would measure start-up.
      - major
@@ -96,7 +96,7 @@ Findings
      - At the start of P2 the next stage's input switches close onto OUTP and OUTN while its Cs and Cf still hold our previous residue, and charge sharing (1.97 pF against 0.94 pF) starts our output at about 0.68 times it. In the over-range row at ss_hot (previous +2.0 V, next -1.0 V) the output must move 2.36 V, slewing takes 19.7 ns and the error at 45.5 ns is 1.70 mV, 2.27 mV with the gain term. A fixed capacitor load has no memory, so no planned run could see it.
      - critical
      - Every stage bench loads the outputs with a copy of the stage's own input network clocked in the opposite phase. The sizing's slewing model starts from 0.68 times a previous residue of opposite sign, and from the clip level for the over-range case. ``ota_step_error`` runs from -0.75 V to +1.1 V.
-     - The sizing script derives the start fraction from its own capacitances, (Cs + Cf) / Ceff = 0.644 at the high MIM corner, and sizes the OTA for the largest step, 2.287 V after an over-range input. With the OTA's measured output capacitance the input device current is 200.1 uA against 149.9 uA for a start from zero (+33.5 %), and the OTA 0.900 mA. The recovery sample sums to 1.301 mV, 1.601 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 these are 229.3 uA against 171.8 uA (+33.5 %), 1.032 mA, and 1.314 mV, 1.614 mV with the reserve (2026-12-21). The drawn OTA carries 194 uA per input device, the nearest whole mirror ratio (OTA notes). The OTA's ``ota_step_error`` runs from -0.75 V to +1.1 V at the high capacitors and reads at most 0.117 mV (ss_hot) against 1.0 mV on the schematic (whole ``signoff run signoff/mdac.toml``, 2026-12-20). ``residue.error_mv`` and ``residue.recovery_error_mv`` with the real load wait on ``mdac:spec:residue_error`` and ``mdac:spec:overload_recovery``.
+     - The sizing script derives the start fraction from its own capacitances, (Cs + Cf) / Ceff = 0.644 at the high MIM corner, and sizes the OTA for the largest step, 2.287 V after an over-range input. With the OTA's measured output capacitance the input device current is 200.1 uA against 149.9 uA for a start from zero (+33.5 %), and the OTA 0.900 mA. The recovery sample sums to 1.301 mV, 1.601 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 these are 229.3 uA against 171.8 uA (+33.5 %), 1.032 mA, and 1.314 mV, 1.614 mV with the reserve (2026-12-21). The drawn OTA carries 194 uA per input device, the nearest whole mirror ratio (OTA notes). The OTA's ``ota_step_error`` runs from -0.75 V to +1.1 V at the high capacitors and reads at most 0.537 mV (ss_hot) 40.21 ns after the step against 1.0 mV on the schematic (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` and ``residue.recovery_error_mv`` with the real load wait on ``mdac:spec:residue_error`` and ``mdac:spec:overload_recovery``.
    * - S3
      - The comparator starts deciding when P1 falls and needs about 3 ns, and until then its SR latch shows the old decision, so logic that latches at the end of P1 applies the previous D for the whole of P2. After an over-range +1 a new -1.0 V input targets -3.0 V and clips, about 1 V of error, and at 4.77 MHz the SNDR collapses. The stepped ramp hides it, because its levels are 52.5 mV apart.
      - major

@@ -489,7 +489,7 @@ The load capacitors of the testbenches are the sizing's load per output as it st
 Results
 -------
 
-.. list-table:: OTA rows on the schematic, whole run of ``signoff run signoff/mdac.toml`` on 2026-12-20
+.. list-table:: OTA rows on the schematic, whole run of ``signoff run signoff/mdac.toml`` on 2026-12-20, the step row from ``signoff sim signoff/mdac.toml ota_step --schematic`` on 2026-12-21
    :header-rows: 1
 
    * - Row
@@ -516,14 +516,14 @@ Results
      - 72.97
      - 75.54
      - 72.87
-   * - ota_step_error at 45.5 ns (mV)
+   * - ota_step_error at 40.21 ns (mV)
      - at most 1
-     - 0.012
-     - 0.010
-     - 0.117
-     - 0.008
-     - 0.102
-     - 0.117
+     - 0.048
+     - 0.014
+     - 0.537
+     - 0.011
+     - 0.475
+     - 0.537
    * - ota_cm_phase_margin_amplify (deg)
      - at least 60
      - 91.07

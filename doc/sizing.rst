@@ -96,7 +96,7 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1.25 mA
      - OTA about as estimated, other currents as estimated by the architecture of the stage.
 
-The sizing now asks 229.3 uA per input device and a pair of 192 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row reads at most 0.117 mV at 45.5 ns (ss_hot, ``ota_step_error`` on the schematic, whole ``signoff run signoff/mdac.toml`` of 2026-12-20), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its step row still reads the error 45.5 ns after the step, while the sizing now leaves 40.21 ns.
+The sizing now asks 229.3 uA per input device and a pair of 192 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row now reads the error 40.21 ns after the step, the settling time that the sizing leaves, and gives at most 0.537 mV (ss_hot, ``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21; 0.117 mV at 45.5 ns before the clock was measured), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its settled step error at ss_hot is above the budget's settling share, which the stage's residue row will hold.
 
 Residue budget
 --------------

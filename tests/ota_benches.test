@@ -213,21 +213,22 @@ test ota-loop-no-case "a missing case netlist is an error" -body {
 # closed loop settles with tau = Ceff / (gm beta + 1/Ro), 4.557 ns at
 # gm 1.5 mS. The bottom plates step the outputs by 1.85 V and, through Cf,
 # kick them 1.85 V Cs Cf / ((Cf + Cs + Cp) Ceff) = 0.305 V the other way,
-# so 2.154 V settles. 45.5 ns after the start of the 0.2 ns ramp the error
-# is 2.154 V e^(-45.5 / 4.557) (tau / 0.2 ns) (e^(0.2 ns / tau) - 1) =
-# 0.1015 mV. The static error is 1.85 V / (1 + gm beta Ro) = 0.4998 mV. The
+# so 2.154 V settles. 40.21 ns after the start of the 0.2 ns ramp, the
+# settling time that the sizing leaves, the error is
+# 2.154 V e^(-40.21 / 4.557) (tau / 0.2 ns) (e^(0.2 ns / tau) - 1) =
+# 0.3240 mV. The static error is 1.85 V / (1 + gm beta Ro) = 0.4998 mV. The
 # bench reads its levels to 1 uV, so the error holds to 3 uV.
-test ota-step-exact "error after 45.5 ns and static error" -body {
+test ota-step-exact "error after 40.21 ns and static error" -body {
     set values [ota_test::run ota_step exact step_error_mv 1]
-    concat [deck_cases::misread $values {0.1015} error 0.003] [ota_test::misread static_error_mv {0.4998} 0.003] \
+    concat [deck_cases::misread $values {0.3240} error 0.003] [ota_test::misread static_error_mv {0.4998} 0.003] \
         [ota_test::misread step_start_v {-0.75} 0.000001]
 } -result {}
 
-# At gm 1.15 mS, tau = 5.943 ns and the error 1.0368 mV.
-test ota-step-error-high "1.037 mV lies outside the row" -body {
+# At gm 1.3 mS, tau = 5.258 ns and the error 1.0473 mV.
+test ota-step-error-high "1.047 mV lies outside the row" -body {
     set values [ota_test::run ota_step error_high step_error_mv 1]
-    list [deck_cases::misread $values {1.0368} error 0.003] [ota_test::outside ota_step_error $values]
-} -result {{} 1.036}
+    list [deck_cases::misread $values {1.0473} error 0.003] [ota_test::outside ota_step_error $values]
+} -result {{} 1.046}
 
 test ota-step-exact-inside "the exact stand-in meets the step row" -body {
     ota_test::outside ota_step_error [ota_test::run ota_step exact step_error_mv 1]

@@ -1,6 +1,6 @@
-* one pole, 5.943 ns closed, 1.037 mV at 45.5 ns
+* one pole, 5.258 ns closed, 1.047 mV at 40.21 ns
 .include ota_stand_in.spice
-.param ota_gm = 1.15m ota_r_fold = 1 ota_c_fold = 85.4f
+.param ota_gm = 1.3m ota_r_fold = 1 ota_c_fold = 85.4f
 .param ota_r_out = 5meg ota_c_out = 0.1p ota_g_bridge = 0 ota_g_slope = 0
 .param ota_g_sense = 100u ota_r_sense = 10k ota_c_sense = 30f ota_c_gate = 30f
 .param ota_g_sink = 0.2m ota_v_cmfb = 1.1 ota_i_sink = 0

@@ -1,4 +1,4 @@
-* one pole, 4.557 ns closed, 0.101 mV at 45.5 ns
+* one pole, 4.557 ns closed, 0.324 mV at 40.21 ns
 .include ota_stand_in.spice
 .param ota_gm = 1.5m ota_r_fold = 1 ota_c_fold = 85.4f
 .param ota_r_out = 5meg ota_c_out = 0.1p ota_g_bridge = 0 ota_g_slope = 0
