@@ -1,0 +1,4 @@
+* every switch turns on at once, without waiting for the others
+.include decision_logic_stand_in.spice
+.param dl_ready = 1 dl_break = 0 dl_swap = 0 dl_sense = 0.05 dl_r = 400
+.param dl_on = 1 dl_off = 0 dl_on_b = 0 dl_off_b = 1
