@@ -93,8 +93,8 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1 / 0.25, from the quantisation level.
    * - Supply current
      - about 1.2 mA
-     - 1.25 mA
-     - OTA about as estimated, other currents as estimated by the architecture of the stage.
+     - 1.47 mA
+     - OTA about as estimated, clock phases and decision logic as measured on their schematics, other currents as estimated by the architecture of the stage.
 
 The sizing now asks 229.3 uA per input device and a pair of 192 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row now reads the error 40.21 ns after the step, the settling time that the sizing leaves, and gives at most 0.537 mV (ss_hot, ``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21; 0.117 mV at 45.5 ns before the clock was measured), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its settled step error at ss_hot is above the budget's settling share, which the stage's residue row will hold.
 
@@ -240,7 +240,7 @@ The OTA term takes the channel noise that the kit's models give (see Device nois
 
 We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The term gave 85.4 uV with the former 0.15 pF at the outputs. The measured output capacitance raises Ceff, the wider pair lowers f, and the present term gives 84.0 uV, 12 % below the whole figure and 8 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
 
-The supply current is 1.032 mA for the OTA and 0.22 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.252 mA against 1.5 mA.
+The supply current is 1.032 mA for the OTA and 0.44 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.472 mA against 1.5 mA. The clock phases and the decision logic take 0.32 mA of it, their worst measured currents with their testbench loads (0.262 mA and 0.058 mA at ff_hot, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21), in place of the architecture's 0.10 mA. The margin of 0.028 mA is small, and the stage's supply row will read the whole stage.
 
 Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.714 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
 
@@ -469,8 +469,8 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 3 x sqrt(2) x 8.2 / sqrt(191.42) / 0.4186
      - 6.01 mV
    * - Supply current
-     - 4.5 x 229.3 uA + 0.22 mA
-     - 1.252 mA
+     - 4.5 x 229.3 uA + 0.44 mA
+     - 1.472 mA
 
 Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input. The random term is pushed 1 uV past and 1 uV inside the residue limit through a scratch copy of the kit with the coefficient scaled, and the recovery sum against a recovery limit 1 uV below and above it. Made-up kit roots in tests/cases/sizing_kit hold a garbled, a missing and a repeated coefficient, a MIM model without its mismatch term and a kit without its global model file, and the kit name nokit stands for a kit that is not there.
 

@@ -111,6 +111,8 @@ dict set stage_inputs input_device rows {
 
 # OTHER CURRENTS (mA)
 dict set stage_inputs currents bias_ma 0.10       ;# bias network
-dict set stage_inputs currents clocks_ma 0.10     ;# clock phases, switch drivers and decision logic
+# Clock phases 0.262 mA and decision logic 0.058 mA at ff_hot with their
+# testbench loads, whole signoff run signoff/mdac.toml --only spec (2026-12-21)
+dict set stage_inputs currents clocks_ma 0.32     ;# clock phases, switch drivers and decision logic
 dict set stage_inputs currents comparators_ma 0.01
 dict set stage_inputs currents ibias_ma 0.01

@@ -58,7 +58,7 @@ set stage_sizing {
     source_drop_v 0.714286
     stage_gain 2
     start_fraction {nominal 0.633012 high 0.642013 low 0.622256}
-    supply_current_ma 1.25205
+    supply_current_ma 1.47205
     tail_current_ua 458.691
     tau_ns 3.5799
     threshold_high_v 0.25
