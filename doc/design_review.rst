@@ -101,7 +101,7 @@ Findings
      - The comparator starts deciding when P1 falls and needs about 3 ns, and until then its SR latch shows the old decision, so logic that latches at the end of P1 applies the previous D for the whole of P2. After an over-range +1 a new -1.0 V input targets -3.0 V and clips, about 1 V of error, and at 4.77 MHz the SNDR collapses. The stepped ramp hides it, because its levels are 52.5 mV apart.
      - major
      - The comparator gets a ready output (both latch outputs have left reset). The decision logic connects Cs across from the start of P2, applies the code when ready is asserted, holds it to the end of P2 and clears it in P1.
-     - Not built yet. The decision-logic testbench (a previous +1 followed by -1, ready at 0.5, 3 and 10 ns after P1 falls, applied code and break before make) waits on ``plan:stage:decision_logic`` and ``plan:stage:comparators``.
+     - The decision logic is built on its schematic to this interface. Its testbench drives ideal comparator stand-ins through every decision after every previous one, a previous +1 followed by -1 and the reverse among them, with ready at 0.5, 3 and 10 ns after P1 falls, and reads 0 code errors and 0 overlapping sub-DAC controls at all five corners (rows ``decision_code_errors`` and ``decision_overlaps``, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21; Clock phases and decision logic). The comparator with its ready output waits on ``plan:stage:comparators``, and the drawn cell on ``plan:stage:decision_logic``.
    * - S4
      - The kit gives cap_mim_m3_1 a random mismatch of 4.7e-3 / sqrt(W L), 0.060 % per 7.7 um unit and 0.030 % on an 8-unit Cs/Cf. At 3 sigma and \|Vin - D Vref\| = 0.80 V this adds 0.72 to 0.79 mV, and the worst point of the budget rose from 1.16 mV to 2.18 to 2.25 mV with the reserve.
      - major

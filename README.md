@@ -2,7 +2,7 @@
 
 kiesel-tiles is a Magic Tcl library of matched layout primitives for the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1`. Each primitive is a Tcl proc that draws one cell in the open Magic session from a parameter dict and writes the cell's SPICE subcircuit from the same parameters, never from the drawing, so LVS compares two independent descriptions. Devices are drawn by the library's own finger rows on Magic's thick-oxide layers. No device generator of the PDK is placed.
 
-The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA and the clock generator exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst).
+The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA, the clock generator and the decision logic exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst).
 
 ## Status
 
@@ -18,14 +18,15 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 
 | Stage cell | Source | State |
 |---|---|---|
-| `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its five own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
+| `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its six own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 | `clock_phases` | schematics/clock_phases.spice, cells of the logic family | its three own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
+| `decision_logic` | schematics/decision_logic.spice, cells of the logic family | its two own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 
 Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance, each logic output's load), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror and switch cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
