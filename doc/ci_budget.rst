@@ -157,3 +157,51 @@ The tests grew by the pedestal attempts' whole runs, the mirror extractions and 
 The unit tests now take four and a half core-minutes, nearly their whole budget of five. Most of it is the OTA testbenches run on their stand-ins and the operating-point testbench run on the OTA itself, each of which loads the kit. The mdac configuration runs the OTA's five row testbenches at five corners on one thread each, about 10 core-minutes. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, with no other work on the machine.
 
 The test step runs mostly in one Magic process, so on 2 cores its wall time stays near its processor time. signoff's two command-only benches (switch_resistance and switch_distortion) are not run by ``signoff run``, because no row uses them. switch_distortion costs about 8.6 core-minutes at five corners when it is run by hand with ``signoff sim``.
+
+.. list-table:: Landing of issue 11 (logic family, clock phases and decision logic), 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (41 cells, 10 OTA parts, three stage schematics)
+     - 5
+     - 8.5
+     - 8.5
+     - 0.14
+     - 0.14
+   * - Unit tests and own checks (ring checks, tcltest and pytest, 967 cases, sizing)
+     - 8
+     - 302.0
+     - 304.4
+     - 5.07
+     - 5.1
+   * - signoff primitives (41 cells, 5 locked and 7 own rows at 5 corners, 1 fault)
+     - 15
+     - 47.3
+     - 254.3
+     - 4.24
+     - 2.1
+   * - of which the twelve logic cells (drc, lvs, pex and the logic testbench at 5 corners)
+     -
+     - 10.4
+     - 43.5
+     - 0.73
+     - 0.4
+   * - signoff mdac: the OTA's six rows, the clock generator's three and the decision logic's two, on their schematics at 5 corners
+     - 37
+     - 195.1
+     - 1143.2
+     - 19.05
+     - 9.5
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 559.6
+     - 1717.0
+     - 28.62
+     - 14.3
+
+The line for the logic cells comes from a separate ``signoff run --only drc,lvs,pex,spec`` on a configuration that held only the twelve cells, the logic testbench and its two rows (2026-12-21, not committed). The clock and decision testbenches add about 9 core-minutes to the mdac configuration, about 55 s per corner each. The unit tests grew by the testbenches of the logic family, the clock generator and the decision logic on their stand-ins and passed the five core-minutes that we had given them, so we moved three core-minutes to them from the mdac step, which uses half of its share. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while a design study ran ngspice on three other cores of the same machine, so the wall times are longer than on an idle machine.
