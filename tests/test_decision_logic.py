@@ -1,9 +1,10 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+import script_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -118,18 +119,10 @@ def write(signals, path):
 
 
 def run(*arguments, environment=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, timeout=60)
+    return script_runs.run(SCRIPT, *arguments, environment=environment)
 
 
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
+printed = script_runs.printed
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
-import subprocess
-import sys
 from pathlib import Path
+
+import script_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "dropped_lines.py"
@@ -8,8 +8,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run(*arguments, environment=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, timeout=30)
+    return script_runs.run(SCRIPT, *arguments, environment=environment, timeout=30)
 
 
 def test_clean_log_passes():

@@ -1,10 +1,10 @@
 import math
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import script_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "noise_terms.py"
@@ -42,18 +42,10 @@ def refused(tmp_path, **replaced):
 
 
 def run(*arguments, environment=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, timeout=30)
+    return script_runs.run(SCRIPT, *arguments, environment=environment, timeout=30)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
+figures = script_runs.printed
 
 
 def sink_vds(value):
