@@ -26,7 +26,7 @@ Every testbench also checks its own input. A post script fails the run when ngsp
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. checks/comparator_offset.py holds each comparator's worst nominal trip-point error plus 3 sigma of its Monte Carlo samples to 50 mV, read from the mdac run's spec/values.csv (design review of the stage plan, R5). It is tested by `make test` on hand-written values and is not run by CI yet, because the comparator rows have no values until the comparator exists. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
@@ -44,7 +44,7 @@ The project needs the machine's `signoff` command, which judges what the project
 
 ## Tools
 
-These are used where they lie on the machine and are not installed by the project: Magic 8.3, netgen (through `signoff`), ngspice, KLayout with its Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian packages `tcl`, `tcllib`, `make`, `rsync`, `time` and `bc`, and pytest from PyPI into `$PYTHON_EXE`, and fails at once when one of the machine's tools is missing.
+These are used where they lie on the machine and are not installed by the project: Magic 8.3, netgen (through `signoff`), ngspice, KLayout with its Python module (`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian packages `tcl`, `tcllib`, `make`, `rsync`, `time` and `bc`, and pytest and numpy from PyPI into `$PYTHON_EXE`, and fails at once when one of the machine's tools is missing.
 
 ## Layout of the repository
 
@@ -54,7 +54,7 @@ These are used where they lie on the machine and are not installed by the projec
 | cells/ | build scripts, the three sizes of each primitive and the parts of the stage's cells |
 | schematics/ | hand-written SPICE of the stage's cells, assembled with their parts into build/stage/ |
 | benches/ | ngspice testbenches of the specification's rows |
-| checks/ | own layout checks |
+| checks/ | own layout checks, and the comparator offset check on signoff's values |
 | signoff/ | signoff configurations, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
 | doc/ | primitive notes, design review table, CI budget |
