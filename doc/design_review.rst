@@ -66,7 +66,7 @@ Findings
      - signoff takes 3 sigma about the sample mean and the nominal rows allow 50 mV of mean, so together they accept up to 100 mV. A comparator with +40 mV nominal error and 45 mV at 3 sigma would pass every row.
      - minor
      - An own check holds the worst nominal error plus 3 sigma to 50 mV, from the run's values.
-     - The check is written (checks/comparator_offset.py). It reads the mdac run's spec/values.csv, takes sigma from the pair of values that signoff prints for a 3sigma row (the mean less and plus 3 sigma), and holds the largest nominal error of the five corners plus 3 sigma to the 50 mV of the locked offset rows, for each comparator. Its tests cover a case 0.01 mV past and inside the limit for each comparator, the worst corner first and last, a hand case of 40 samples with a known mean and sigma, and missing or garbled values and limits (``make test``, 2026-12-21). It is not run by CI until the comparator exists, and stays on ``plan:checks:comparator_offset_sum``; the offset rows it reads wait on ``mdac:spec:comparator_offset_high`` and the three rows beside it.
+     - The check is written (checks/comparator_offset.py). It reads the mdac run's spec/values.csv, takes sigma from the pair of values that signoff prints for a 3sigma row (the mean less and plus 3 sigma), and holds the largest nominal error of the five corners plus 3 sigma to the 50 mV of the locked offset rows, for each comparator. Its tests cover a case 0.01 mV past the limit for each comparator and 0.01 mV inside it for the upper one, the worst corner first and last, a hand case of 40 samples with a known mean and sigma, and missing or garbled values and limits (``make test``, 2026-12-21). It is not run by CI until the comparator exists, and stays on ``plan:checks:comparator_offset_sum``; the offset rows it reads wait on ``mdac:spec:comparator_offset_high`` and the three rows beside it.
    * - B1
      - The plan gave 45 minutes on 8 cores, but one-thread runs scale with the core count, so about 320 core-minutes take about 160 minutes on 2 cores against a limit of 60. Eight fault rebuilds with a full ``make`` used most of the stage's time.
      - critical
