@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "mdac" / "spec" / "values.csv"
 LIMITS = ROOT / "signoff" / "mdac.limits.toml"
 COMPARATORS = ("high", "low")
+READ = re.compile(r"^comparator_(threshold|offset)_(high|low)$")
 SAMPLES = re.compile(r"^(?P<corner>[^,]+), 3sigma of (?P<count>\d+) samples$")
 
 
@@ -57,6 +58,7 @@ def read_values(path):
     if not path.is_file():
         raise OffsetError(f"no values file {path}; run signoff run signoff/mdac.toml first")
     rows = {}
+    seen = set()
     with path.open(newline="") as stream:
         table = csv.reader(stream)
         if next(table, None) != ["row", "where", "value", "unit", "netlist"]:
@@ -65,8 +67,14 @@ def read_values(path):
             if len(fields) != 5:
                 raise OffsetError(f"{path}: line {line} has {len(fields)} fields, not 5")
             row, where, value, unit, netlist = fields
-            if unit != "mV" and row.startswith("comparator_"):
+            if not READ.match(row):
+                continue
+            if unit != "mV":
                 raise OffsetError(f"{path}: line {line}: {row} is in '{unit}', not mV")
+            # a line repeated word for word is one value
+            if tuple(fields) in seen:
+                continue
+            seen.add(tuple(fields))
             rows.setdefault((row, netlist), []).append((where, number(value, f"{path}: line {line}")))
     return rows
 
@@ -102,7 +110,7 @@ def spread(values, row, samples):
 
 
 def judge(rows, corners, wanted):
-    netlists = sorted({netlist for row, netlist in rows if row.startswith("comparator_")})
+    netlists = sorted({netlist for row, netlist in rows})
     if not netlists:
         raise OffsetError("no comparator row in the values")
     results = []

@@ -53,6 +53,14 @@ def test_low_just_past_the_limit_fails_with_a_negative_worst():
     assert "-20.500 mV (ss_cold)" in result.stdout
 
 
+# signoff's values.csv may hold a 3sigma row's pair twice, and rows of
+# other units beside the comparator's
+def test_repeated_lines_and_other_rows_are_read_once():
+    values = script_runs.printed(check("repeated.csv"))
+    assert values["offset_sum_high_mv"] == pytest.approx(40.0, abs=1e-3)
+    assert values["offset_sum_low_mv"] == pytest.approx(24.0, abs=1e-3)
+
+
 # WORST CORNER IN BOTH ORDERS
 @pytest.mark.parametrize("case, corner", [("worst_first.csv", "tt"), ("worst_last.csv", "ff_hot")])
 def test_worst_nominal_is_the_largest_magnitude(case, corner):
@@ -101,6 +109,8 @@ def test_limit_and_samples_come_from_the_locked_rows():
     ("no_corner.csv", "comparator_threshold_high: no value at ff_hot"),
     ("no_header.csv", "is not the header"),
     ("no_comparator.csv", "no comparator row"),
+    ("two_pairs.csv", "4 values, expected the mean less and plus 3 sigma"),
+    ("wrong_unit.csv", "comparator_threshold_low is in 'V', not mV"),
 ])
 def test_bad_values_fail(case, message):
     refused(check(case), message)
