@@ -17,8 +17,55 @@ MESSAGES = [
 FINISHED = "Simulation executed from .control section"
 
 
+REDEFINED = re.compile(r"redefinition of \.subckt (\S+), ignored")
+
+
 def dropped(text):
     return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in MESSAGES)]
+
+
+# Netlist text of a deck and of every file it includes, the kit's models
+# left out
+def deck_texts(deck):
+    texts = []
+    pending = [deck]
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        text = path.read_text(errors="replace")
+        texts.append(text)
+        for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text):
+            included = Path(name) if Path(name).is_absolute() else path.parent / name
+            if "libs.tech" not in included.parts and included.is_file():
+                pending.append(included)
+    return texts
+
+
+# Each subcircuit's definitions, comments dropped and lines joined
+def definitions(texts):
+    found = {}
+    for text in texts:
+        text = re.sub(r"\n\+", " ", text)
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", text):
+            lines = [" ".join(line.split()).lower() for line in match[2].splitlines()]
+            body = "\n".join(line for line in lines if line and not line.startswith("*"))
+            found.setdefault(match[1].lower(), []).append(body)
+    return found
+
+
+# A subcircuit that two cells both carry is defined twice in the same
+# words, and ngspice keeps the first. Any other redefinition is a drop.
+def harmless(lines, deck):
+    names = [match[1].lower() for match in map(REDEFINED.search, lines) if match]
+    if not names:
+        return []
+    if not deck.is_file():
+        return []
+    found = definitions(deck_texts(deck))
+    return [name for name in names if len(found.get(name, [])) > 1 and len(set(found[name])) == 1]
 
 
 # The log named on the command line, or the run's own in signoff's run folder
@@ -43,6 +90,10 @@ def main(arguments):
         sys.exit(f"dropped_lines: {log} holds no finished ngspice run")
 
     lines = dropped(text)
+    same = harmless(lines, log.with_suffix(".sp"))
+    for name in same:
+        print(f"identical: .subckt {name} is defined twice in the same words")
+    lines = [line for line in lines if not (REDEFINED.search(line) and REDEFINED.search(line)[1].lower() in same)]
     for line in lines:
         print(f"dropped: {line}")
     if lines:

@@ -4,6 +4,10 @@
 set stage_parts {
     differential_pair {
         ota_pair     {type n w 10 l 1 fingers 16 pattern AABBBBAA}
+        comparator_pair    {type n w 2 l 1 fingers 4 pattern AABBBBAA}
+        comparator_drive   {type n w 0.5 l 0.5 fingers 4 pattern AABBBBAA}
+        comparator_latch_n {type n w 0.5 l 0.5 fingers 4 pattern AABBBBAA}
+        comparator_latch_p {type p w 2 l 1 fingers 4 pattern AABBBBAA}
     }
     current_mirror {
         ota_tail     {type n w 5 l 2 ratios {13} unit_fingers 2 cascode off pattern interdigitated}
@@ -16,8 +20,15 @@ set stage_parts {
     capacitor_array {
         ota_cmfb_sense   {unit 2 banks {{CCP 8 CMFB_OUT OUTP} {CCN 8 CMFB_OUT OUTN}}}
         ota_cmfb_refresh {unit 2 banks {{CR 2 TOP BOTTOM}}}
+        comparator_network {unit 3.72 banks {{CI 4 GATE INPUT} {CR 1 GATE REFERENCE}}}
     }
     sampling_switch {
         ota_cmfb_switch  {form cmos w 1 fingers 2 p_fingers 2}
+        comparator_tail       {form nmos w 1 fingers 4}
+        comparator_reset      {form pmos w 1 p_fingers 2}
+        comparator_latch_tail {form pmos w 2 p_fingers 4}
+        comparator_sample     {form cmos w 1 fingers 2 p_fingers 2}
+        comparator_short_input     {form cmos w 0.5 fingers 8 p_fingers 8}
+        comparator_short_reference {form cmos w 0.5 fingers 2 p_fingers 2}
     }
 }

@@ -333,14 +333,14 @@ We ran the two supply ends of the crossings once with ``signoff sim signoff/mdac
 
 The stage sizing takes the worst clk_to_p2_ns of the five corners, 6.79 ns at ss_hot, as its input ``timing nonoverlap_ns``, in place of the former 1.5 ns (Stage sizing, Derived values). The residue budget still closes, at 1.993 mV with the reserve, and the input device current rises from 200.1 uA to 229.3 uA. The 7.50 ns at 3.0 V is not in the sizing, whose corners are the five locked ones.
 
-The generator draws 0.25 mA to 0.26 mA with the testbench loads. Charging 5.2 pF to 3.3 V at 10 MHz takes 0.17 mA of it, and the drivers and chains the rest. With our estimated loads it would be about 0.21 mA. The architecture's supply estimate gave 0.10 mA to clock phases, switch drivers and decision logic together. The sizing now takes the measured 0.32 mA of the generator and the decision logic (0.262 mA and 0.058 mA at ff_hot) and gives the stage 1.472 mA against its 1.5 mA row (Stage sizing).
+The generator draws 0.25 mA to 0.26 mA with the testbench loads. Charging 5.2 pF to 3.3 V at 10 MHz takes 0.17 mA of it, and the drivers and chains the rest. With our estimated loads it would be about 0.21 mA. The architecture's supply estimate gave 0.10 mA to clock phases, switch drivers and decision logic together. The sizing now takes the measured 0.32 mA of the generator and the decision logic (0.262 mA and 0.058 mA at ff_hot) and with the comparators' measured 0.036 mA gives the stage 1.495 mA against its 1.5 mA row (Stage sizing).
 
 Not met or not done
 ~~~~~~~~~~~~~~~~~~~
 
 - The cell is not drawn. Its rows are met on the schematic only, and the drawn cell's wiring will slow every path a little, which lengthens the gaps and the delay to P2.
 - The loads are estimates, because the stage's switches are not drawn yet.
-- With the measured currents of the generator and the decision logic, the sizing's supply estimate is 1.472 mA against the 1.5 mA row, a margin of 0.028 mA. The generator's loads are generous estimates, and a drawn stage with its real switch gates will move it.
+- With the measured currents of the generator, the decision logic and the comparators, the sizing's supply estimate is 1.495 mA against the 1.5 mA row, a margin of 0.005 mA (Stage sizing). The generator's loads are generous estimates, and a drawn stage with its real switch gates will move it.
 - P1 and P1B take 0.54 ns from 10 % to 90 % at ss_hot into 1 pF, against the 0.5 ns or faster at which the input switch's pedestal stays at its reference figures (Primitive notes, sampling_switch). With the estimated 0.7 pF to 0.8 pF they would be faster. The pedestal with the generator's own edges has not been run.
 - The OTA has not been resized for the delay from CLK to P2. Its step row now reads the error 40.21 ns after the step and holds (OTA notes, Results), but the OTA carries less current than the sizing asks (Stage sizing, Derived values).
 
@@ -529,7 +529,7 @@ Not met or not done
 ~~~~~~~~~~~~~~~~~~~
 
 - The cell is not drawn, and both rows must be run again on its extracted layout.
-- The decision time of the stage sizing (3.0 ns after the non-overlap gap, for regeneration, decode and sub-DAC drive) does not hold. The cell alone takes up to 2.86 ns from ready, before any comparator regeneration, and the residue budget must be closed again with the measured delay (``plan:stage:decision_logic``).
+- The stage sizing now takes the measured decision time, 2.89 ns from P2 rising to the applied control, from the comparator's ready at 1 mV of overdrive and this cell's 2.857 ns at ss_hot (Comparator, Decision time). It was 3.0 ns before, assumed.
 - The supply current of 53 uA to 58 uA, with the sub-DAC gates' charge, is more than half the 0.10 mA that the architecture of the stage (Budgets, supply current) gave to clock phases, switch drivers and decision logic together. The sizing now takes the measured currents (Stage sizing).
-- The pair's setup margin is one gate delay. The comparator (issue 12) must hold its pair settled when ready rises.
+- The pair's setup margin is one gate delay. The comparator's own testbench drives it from the clock generator and finds no ready that rises before its pair shows the decision at any corner (row ``comparator_ready_order``, Comparator), but the two cells have not been run together yet.
 - Each corner of the testbench costs about 45 s of one core on an idle machine and 70 s to 80 s in a run of three corners in parallel, so the five corners add about 4 to 6 core-minutes to the mdac sign-off.

@@ -56,7 +56,7 @@ Findings
      - Settling was sized at 27 C. With a constant IBIAS, gm/Id of the input device falls from 15 at -40 C to 9.6 at 125 C, so at ss, 125 C with high MIM capacitance tau grows to 6.4 to 6.9 ns and the error to 2.2 to 2.7 mV.
      - major
      - gm is sized at 125 C with high capacitance and the real Cp (about 1.6 mS, 170 uA per input device). The crossings add ss and ff at 125 C, 3.0 V, high capacitance.
-     - The sizing script sizes gm at 125 C with the high MIM corner and the pair's own Cp, now 2.00 mS and 200.1 uA per input device after S2 and the OTA's measured output capacitance (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 (6.79 ns) it asks 2.29 mS and 229.3 uA (``tclsh sizing/size_stage.tcl``, 2026-12-21), and the OTA has not been resized for that. The OTA as designed carries 194 uA per input device, and its own step row, read 40.21 ns after the step since the clock was measured, gives 0.537 mV at ss_hot and 0.475 mV at ff_hot against 1.0 mV (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:spec:residue_error``. The crossing runs wait on ``plan:crossings:stage``.
+     - The sizing script sizes gm at 125 C with the high MIM corner and the pair's own Cp, now 2.00 mS and 200.1 uA per input device after S2 and the OTA's measured output capacitance (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 (6.79 ns) it asks 2.29 mS and 229.3 uA (``tclsh sizing/size_stage.tcl``, 2026-12-21), and with the comparator's measured decision time 228.6 uA (the same command, later on 2026-12-21), and the OTA has not been resized for that. The OTA as designed carries 194 uA per input device, and its own step row, read 40.21 ns after the step since the clock was measured, gives 0.537 mV at ss_hot and 0.475 mV at ff_hot against 1.0 mV (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` at ss_hot and ff_hot waits on ``mdac:spec:residue_error``. The crossing runs wait on ``plan:crossings:stage``.
    * - R4
      - The CMFB node touches only capacitors and gates, so ngspice finds no operating point and the node starts at 0 V with the sinks off. With Cr/Cc of 1/4 the common mode needs 23 to 25 cycles, so the first 8 to 25 ramp levels and most of a 20-cycle supply average would measure start-up.
      - major
@@ -66,7 +66,7 @@ Findings
      - signoff takes 3 sigma about the sample mean and the nominal rows allow 50 mV of mean, so together they accept up to 100 mV. A comparator with +40 mV nominal error and 45 mV at 3 sigma would pass every row.
      - minor
      - An own check holds the worst nominal error plus 3 sigma to 50 mV, from the run's values.
-     - The check is written (checks/comparator_offset.py). It reads the mdac run's spec/values.csv, takes sigma from the pair of values that signoff prints for a 3sigma row (the mean less and plus 3 sigma), and holds the largest nominal error of the five corners plus 3 sigma to the 50 mV of the locked offset rows, for each comparator. Its tests cover a case 0.01 mV past the limit for each comparator and 0.01 mV inside it for the upper one, the worst corner first and last, a hand case of 40 samples with a known mean and sigma, and missing or garbled values and limits (``make test``, 2026-12-21). It is not run by CI until the comparator exists, and stays on ``plan:checks:comparator_offset_sum``; the offset rows it reads wait on ``mdac:spec:comparator_offset_high`` and the three rows beside it.
+     - The check is written (checks/comparator_offset.py). It reads the mdac run's spec/values.csv, takes sigma from the pair of values that signoff prints for a 3sigma row (the mean less and plus 3 sigma), and holds the largest nominal error of the five corners plus 3 sigma to the 50 mV of the locked offset rows, for each comparator. Its tests cover a case 0.01 mV past the limit for each comparator and 0.01 mV inside it for the upper one, the worst corner first and last, a hand case of 40 samples with a known mean and sigma, and missing or garbled values and limits. On the schematic the sums are 22.67 mV for the upper and 21.89 mV for the lower comparator (``signoff run signoff/mdac.toml --only spec -j 3`` and the check on its folder, 2026-12-21; Comparator, Threshold and offset). CI runs the check after the mdac run. The drawn comparator waits on ``plan:stage:comparators``.
    * - B1
      - The plan gave 45 minutes on 8 cores, but one-thread runs scale with the core count, so about 320 core-minutes take about 160 minutes on 2 cores against a limit of 60. Eight fault rebuilds with a full ``make`` used most of the stage's time.
      - critical
@@ -96,12 +96,12 @@ Findings
      - At the start of P2 the next stage's input switches close onto OUTP and OUTN while its Cs and Cf still hold our previous residue, and charge sharing (1.97 pF against 0.94 pF) starts our output at about 0.68 times it. In the over-range row at ss_hot (previous +2.0 V, next -1.0 V) the output must move 2.36 V, slewing takes 19.7 ns and the error at 45.5 ns is 1.70 mV, 2.27 mV with the gain term. A fixed capacitor load has no memory, so no planned run could see it.
      - critical
      - Every stage bench loads the outputs with a copy of the stage's own input network clocked in the opposite phase. The sizing's slewing model starts from 0.68 times a previous residue of opposite sign, and from the clip level for the over-range case. ``ota_step_error`` runs from -0.75 V to +1.1 V.
-     - The sizing script derives the start fraction from its own capacitances, (Cs + Cf) / Ceff = 0.644 at the high MIM corner, and sizes the OTA for the largest step, 2.287 V after an over-range input. With the OTA's measured output capacitance the input device current is 200.1 uA against 149.9 uA for a start from zero (+33.5 %), and the OTA 0.900 mA. The recovery sample sums to 1.301 mV, 1.601 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 these are 229.3 uA against 171.8 uA (+33.5 %), 1.032 mA, and 1.314 mV, 1.614 mV with the reserve (2026-12-21). The drawn OTA carries 194 uA per input device, the nearest whole mirror ratio (OTA notes). The OTA's ``ota_step_error`` runs from -0.75 V to +1.1 V at the high capacitors and reads at most 0.537 mV (ss_hot) 40.21 ns after the step against 1.0 mV on the schematic (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` and ``residue.recovery_error_mv`` with the real load wait on ``mdac:spec:residue_error`` and ``mdac:spec:overload_recovery``.
+     - The sizing script derives the start fraction from its own capacitances, (Cs + Cf) / Ceff = 0.644 at the high MIM corner, and sizes the OTA for the largest step, 2.287 V after an over-range input. With the OTA's measured output capacitance the input device current is 200.1 uA against 149.9 uA for a start from zero (+33.5 %), and the OTA 0.900 mA. The recovery sample sums to 1.301 mV, 1.601 mV with the reserve (``tclsh sizing/size_stage.tcl``, 2026-12-20). With the clock generator's measured delay from CLK to P2 these are 229.3 uA against 171.8 uA (+33.5 %), 1.032 mA, and 1.314 mV, 1.614 mV with the reserve (2026-12-21), and with the comparator's measured decision time 228.6 uA against 171.3 uA, 1.029 mA, 1.314 mV and 1.614 mV (2026-12-21). The drawn OTA carries 194 uA per input device, the nearest whole mirror ratio (OTA notes). The OTA's ``ota_step_error`` runs from -0.75 V to +1.1 V at the high capacitors and reads at most 0.537 mV (ss_hot) 40.21 ns after the step against 1.0 mV on the schematic (``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21). ``residue.error_mv`` and ``residue.recovery_error_mv`` with the real load wait on ``mdac:spec:residue_error`` and ``mdac:spec:overload_recovery``.
    * - S3
      - The comparator starts deciding when P1 falls and needs about 3 ns, and until then its SR latch shows the old decision, so logic that latches at the end of P1 applies the previous D for the whole of P2. After an over-range +1 a new -1.0 V input targets -3.0 V and clips, about 1 V of error, and at 4.77 MHz the SNDR collapses. The stepped ramp hides it, because its levels are 52.5 mV apart.
      - major
      - The comparator gets a ready output (both latch outputs have left reset). The decision logic connects Cs across from the start of P2, applies the code when ready is asserted, holds it to the end of P2 and clears it in P1.
-     - The decision logic is built on its schematic to this interface. Its testbench drives ideal comparator stand-ins through every decision after every previous one, a previous +1 followed by -1 and the reverse among them, with ready at 0.5, 3 and 10 ns after P1 falls, and reads 0 code errors and 0 overlapping sub-DAC controls at all five corners (rows ``decision_code_errors`` and ``decision_overlaps``, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21; Clock phases and decision logic). The comparator with its ready output waits on ``plan:stage:comparators``, and the drawn cell on ``plan:stage:decision_logic``.
+     - The decision logic is built on its schematic to this interface. Its testbench drives ideal comparator stand-ins through every decision after every previous one, a previous +1 followed by -1 and the reverse among them, with ready at 0.5, 3 and 10 ns after P1 falls, and reads 0 code errors and 0 overlapping sub-DAC controls at all five corners (rows ``decision_code_errors`` and ``decision_overlaps``, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21; Clock phases and decision logic). The comparator's ready rises only once its latched pair shows the new decision, and its testbench, driven by the clock generator at 1 mV from each threshold, counts no ready ahead of its pair and no wrong decision at any corner (row ``comparator_ready_order``, ``signoff run signoff/mdac.toml --only spec -j 3``, 2026-12-21; Comparator). The two cells have not been run together yet. The drawn cells wait on ``plan:stage:comparators`` and ``plan:stage:decision_logic``.
    * - S4
      - The kit gives cap_mim_m3_1 a random mismatch of 4.7e-3 / sqrt(W L), 0.060 % per 7.7 um unit and 0.030 % on an 8-unit Cs/Cf. At 3 sigma and \|Vin - D Vref\| = 0.80 V this adds 0.72 to 0.79 mV, and the worst point of the budget rose from 1.16 mV to 2.18 to 2.25 mV with the reserve.
      - major
@@ -121,4 +121,4 @@ Findings
 Budgets that held
 -----------------
 
-The review recomputed the remaining budgets by hand, and they held: settling with slewing modelled (0.1 to 0.3 mV at 48.5 ns), noise (about 110 uV against 200 uV), reference kickback (3.75 mV, recovering with 5 ns), comparator offset (3 sigma of about 18 to 30 mV with the network's real attenuation of 0.69), SNDR with 2 mV of gain error in all eight stages (60.0 dB) and area (about 0.04 mm2). The supply current of about 1.0 mA was taken before the resizing for R3, and the plan's budget now gives about 1.2 mA against the 1.5 mA row. We have not rerun any of these figures.
+The review recomputed the remaining budgets by hand, and they held: settling with slewing modelled (0.1 to 0.3 mV at 48.5 ns), noise (about 110 uV against 200 uV), reference kickback (3.75 mV, recovering with 5 ns), comparator offset (3 sigma of about 18 to 30 mV with the network's real attenuation of 0.69), SNDR with 2 mV of gain error in all eight stages (60.0 dB) and area (about 0.04 mm2). The supply current of about 1.0 mA was taken before the resizing for R3, and the plan's budget now gives about 1.2 mA against the 1.5 mA row. We have not rerun any of these figures. The comparators' offset has since been measured on their schematic, 22.6 mV and 21.8 mV at 3 sigma over 40 samples and within 0.06 mV of the thresholds without mismatch (Comparator).

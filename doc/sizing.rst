@@ -29,11 +29,11 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - The next stage's Cs + Cf and its comparators' 8 units of 30 fF, plus 0.33 pF for the OTA's own output capacitance, which the starting size left out. The OTA schematic reads 0.326 pF per output at ss_hot (drains, CMFB sense capacitor and 20 fF of wiring estimate), ``out_cap_ff`` of the gain testbench, which drives an AC current into the outputs at 100 MHz and takes its own load off (``signoff sim signoff/mdac.toml ota_gain --schematic``, 2026-12-20). The input was 0.15 pF before that run.
    * - Input pair
      - L = 1 um, W about 200 um
-     - L = 1 um, W = 191.4 um (192 um drawn)
+     - L = 1 um, W = 190.8 um (191 um drawn)
      - gm/Id of 10 at ss, 125 C needs 1.198 uA/um. Going from 10 to 12 would save 5 % of the current and widen the pair by 69 % (a sweep of the gm/Id input with the script's own procs).
    * - Cp
      - about 0.3 pF, 0.27 pF of it gate
-     - 0.383 pF, 0.353 pF of it gate
+     - 0.382 pF, 0.352 pF of it gate
      - Cgg is 1.846 fF/um at ss, 125 C in the device run.
    * - Feedback factor f
      - about 0.43
@@ -51,21 +51,25 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1.5 ns, the non-overlap alone
      - 6.79 ns (input)
      - The clock generator's ``clk_to_p2_ns`` on its schematic at ss_hot, the worst of the five corners (``signoff run signoff/mdac.toml --only spec``, 2026-12-21). It holds P1E's lead, the edge of P1 and the gap before P2 (Clock phases and decision logic, Timing).
+   * - Decision time
+     - 3.0 ns, assumed for regeneration, decode and sub-DAC drive
+     - 2.89 ns (input)
+     - From P2 rising to the applied sub-DAC control, the worst over the five corners of the later of the comparator's ready and P2, plus the decision logic's delay from it. At ss_hot ready comes 6.818 ns after CLK at 1 mV of overdrive and the control 2.857 ns later, 9.675 ns after CLK (``signoff run signoff/mdac.toml --only spec``, 2026-12-21; Comparator, Decision time).
    * - Closed-loop time constant
      - at most 4.3 ns
-     - 3.58 ns
-     - Slewing is modelled (13.9 ns at the 2.284 V step) and only the delay from CLK to P2 (6.79 ns) and the decision (3.0 ns) are taken off, so 26.3 ns of linear settling remain from 0.468 V to 0.3 mV (7.4 time constants).
+     - 3.59 ns
+     - Slewing is modelled (13.9 ns at the 2.284 V step) and only the delay from CLK to P2 (6.79 ns) and the decision (2.89 ns) are taken off, so 26.4 ns of linear settling remain from 0.468 V to 0.3 mV (7.4 time constants).
    * - gm per input device
      - about 1.6 mS
      - 2.29 mS at 125 C
      - Follows from the time constant.
    * - Input device current
      - about 170 uA
-     - 229.3 uA
-     - Follows from the time constant and gm/Id. A start of P2 from zero would ask for 171.8 uA (see Start of the amplify phase).
+     - 228.6 uA
+     - Follows from the time constant and gm/Id. A start of P2 from zero would ask for 171.3 uA (see Start of the amplify phase).
    * - OTA currents
      - tail 0.34 mA, two folding branches of 0.34 mA, 1.0 mA total
-     - tail 459 uA, folding sources 516 uA each, output branches 287 uA, 1.032 mA total
+     - tail 457 uA, folding sources 514 uA each, output branches 286 uA, 1.029 mA total
      - The VDD current of the folded cascode is that of its two folding sources. Each carries one input device and one output branch, and the branch is 1.25 times the input device current, so it stays on while the pair is fully steered.
    * - gm/Id of the folding sources
      - 5.5 (former input)
@@ -93,10 +97,10 @@ We size settling at 125 C with the kit's high MIM corner, because gm/Id is lowes
      - 1 / 0.25, from the quantisation level.
    * - Supply current
      - about 1.2 mA
-     - 1.47 mA
-     - OTA about as estimated, clock phases and decision logic as measured on their schematics, other currents as estimated by the architecture of the stage.
+     - 1.495 mA
+     - OTA about as estimated, clock phases, decision logic and comparators as measured on their schematics, other currents as estimated by the architecture of the stage.
 
-The sizing now asks 229.3 uA per input device and a pair of 192 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row now reads the error 40.21 ns after the step, the settling time that the sizing leaves, and gives at most 0.537 mV (ss_hot, ``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21; 0.117 mV at 45.5 ns before the clock was measured), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its settled step error at ss_hot is above the budget's settling share, which the stage's residue row will hold.
+The sizing now asks 228.6 uA per input device and a pair of 191 um. The OTA schematic sets its currents in whole mirror ratios of a 30 uA unit and carries 194 uA per input device at tt with a pair of 160 um (OTA notes, Devices). Its own step row reads the error 40.21 ns after the step, the settling time that the sizing left before it took the comparator's measured decision time (it now leaves 40.32 ns), and gives at most 0.537 mV (ss_hot, ``signoff sim signoff/mdac.toml ota_step --schematic``, 2026-12-21; 0.117 mV at 45.5 ns before the clock was measured), against the budget's 0.3 mV settling share for the largest step. The step that the row runs (1.85 V) is smaller than the sizing's largest step, the recovery step of 2.29 V, so the recovery case is left to the stage's overload row (overload_recovery). The OTA has not been resized for the measured clock yet. It carries 15 % less than the sizing's current, and its settled step error at ss_hot is above the budget's settling share, which the stage's residue row will hold.
 
 Residue budget
 --------------
@@ -114,7 +118,7 @@ The budget shares of the architecture of the stage are kept, except the systemat
      - Injection and reference
      - Sum
    * - ±0.20 V, ±1 (threshold 50 mV early, worst)
-     - 0.369
+     - 0.368
      - 0.037
      - 0.160
      - 0.727
@@ -128,12 +132,12 @@ The budget shares of the architecture of the stage are kept, except the systemat
      - 0.400
      - 1.538
    * - +0.30 V, 0 (threshold 50 mV late)
-     - 0.369
+     - 0.368
      - 0.037
      - 0.060
      - 0.273
      - 0.400
-     - 1.139
+     - 1.138
    * - ±1.05 V, ±1 (ramp ends)
      - 0.676
      - 0.108
@@ -207,7 +211,7 @@ Charge conservation gives Cn Vprev = (Cn + Co) Vstart, so Vstart = Cn / (Cn + Co
 
 The worst previous residue has the opposite sign. Every ramp point therefore starts 0.642 x 1.1 V = 0.706 V on the far side of zero, and the largest ramp step is 1.806 V. After an input of 1.5 times full scale the output is taken to clip at 2.0 V differential (the input ``recovery clip_v``). That is the residue such an input asks for (2 x 1.5 V - 1 V), and the level at which the output clipped in design review R2. The full-scale sample that follows starts at 1.284 V and must reach -1.0 V, a step of 2.284 V.
 
-The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 229.3 uA, 33.5 % above the 171.8 uA that the same inputs ask for with P2 starting from zero (the script with its start fraction held at zero and the residue limit lifted, in a scratch copy, 2026-12-21). The step alone accounts for 29.9 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The sizing therefore asks the OTA for 1.032 mA (tail 459 uA, folding sources 516 uA each, output branches 287 uA), and 1.132 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.751 mV, 2.051 mV with the reserve, so the recovery step is the one that sets the current.
+The settling share is spent on this larger step. The model is unchanged, slewing at 2 I / Ceff until the error falls to 2 / (f gm/Id), then one pole. The input device current becomes 228.6 uA, 33.5 % above the 171.3 uA that the same inputs ask for with P2 starting from zero (the script with its start fraction held at zero and the residue limit lifted, in a scratch copy, 2026-12-21). The step alone accounts for 29.9 %, and the wider pair's gate, which lowers f and raises Ceff, for the rest. The sizing therefore asks the OTA for 1.029 mA (tail 457 uA, folding sources 514 uA each, output branches 286 uA), and 1.129 mA with the bias network against the OTA's own 1.2 mA row. A current sized on the ramp's largest step alone would leave the worst point at 1.751 mV, 2.051 mV with the reserve, so the recovery step is the one that sets the current.
 
 Noise, supply and offset
 ------------------------
@@ -240,11 +244,11 @@ The OTA term takes the channel noise that the kit's models give (see Device nois
 
 We compared the OTA term once with the OTA's noise testbench on its schematic, ``signoff sim signoff/mdac.toml ota_noise --schematic`` on 2026-12-20, which keeps the saturated devices of ``ota`` in the amplify configuration with nominal capacitors. At ss_hot the testbench reads 95.2 uV at the input, 91.3 uV of it thermal. The former term, with a factor of 0.67 for every device and the sinks at gm/Id 4.5, gave 64.1 uV, a third below the testbench. The kit's thick-oxide NMOS has twice that channel noise, and the sinks were drawn at gm/Id 7.5, which is now the input. The term gave 85.4 uV with the former 0.15 pF at the outputs. The measured output capacitance raises Ceff, the wider pair lowers f, and the present term gives 84.0 uV, 12 % below the whole figure and 8 % below its thermal part. What it leaves out is the noise of the two cascodes and the flicker noise above 1 kHz.
 
-The supply current is 1.032 mA for the OTA and 0.44 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.472 mA against 1.5 mA. The clock phases and the decision logic take 0.32 mA of it, their worst measured currents with their testbench loads (0.262 mA and 0.058 mA at ff_hot, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21), in place of the architecture's 0.10 mA. The margin of 0.028 mA is small, and the stage's supply row will read the whole stage.
+The supply current is 1.029 mA for the OTA and 0.466 mA for the bias network, clock phases, logic, comparators and IBIAS, 1.495 mA against 1.5 mA. The clock phases and the decision logic take 0.32 mA of it, their worst measured currents with their testbench loads (0.262 mA and 0.058 mA at ff_hot, ``signoff run signoff/mdac.toml --only spec``, 2026-12-21), in place of the architecture's 0.10 mA, and the two comparators 0.036 mA, their worst measured current (0.0358 mA at ff_hot, the same run of 2026-12-21), in place of its 0.01 mA. The margin of 0.005 mA is very small, and the stage's supply row will read the whole stage.
 
 Two saturated devices must fit on each side of the output swing (1.1 V to 2.2 V) at VDD = 3.0 V. With Vdsat = 2 / (gm/Id) the folding sources and their cascodes take 0.714 V of the 0.8 V above the swing, and the sinks with their cascodes take 0.533 V of the 1.1 V below it.
 
-The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.51 mV at 3 sigma at the input and 6.01 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 247.0 mV for the comparators against their 50 mV limit.
+The OTA offset from the pair's mismatch (8.2 mV um per device) is 2.52 mV at 3 sigma at the input and 6.01 mV at the output. It is a constant shift of the residue, and half of it is taken out of the RSD tolerance, which leaves 247.0 mV for the comparators against their 50 mV limit.
 
 RSD thresholds and offset tolerance
 -----------------------------------
@@ -418,28 +422,28 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 2 x 1.1261 + 8 x 0.0351 + 0.33
      - 2.863 pF
    * - Cp
-     - 0.03 + 1.846 x 191.42 / 1000
-     - 0.383 pF
+     - 0.03 + 1.846 x 190.84 / 1000
+     - 0.382 pF
    * - f at high capacitance
-     - 1.1261 / (2.2522 + 0.3833)
+     - 1.1261 / (2.2522 + 0.3823)
      - 0.427
    * - Ceff at high capacitance
-     - 2.8631 + 1.1261 x 1.5094 / 2.6355
+     - 2.8631 + 1.1261 x 1.5084 / 2.6345
      - 3.508 pF
    * - Start fraction at high capacitance
-     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.33 + 1.1261 x 1.5094 / 2.6355)
+     - 2.2522 / (2.2522 + 8 x 0.0351 + 0.33 + 1.1261 x 1.5084 / 2.6345)
      - 0.642
    * - Recovery step
      - 1.0 + 0.6420 x 2.0
      - 2.284 V
    * - Input device current
-     - 3.508 pF / 40.21 ns x ((2.284 - 0.468) / 2 + ln(0.468 / 0.3 mV) / 4.273)
-     - 229.3 uA
+     - 3.508 pF / 40.32 ns x ((2.284 - 0.468) / 2 + ln(0.468 / 0.3 mV) / 4.274)
+     - 228.6 uA
    * - Time constant
-     - 3.508 pF / (0.4273 x 2.293 mS)
-     - 3.58 ns
+     - 3.508 pF / (0.4274 x 2.286 mS)
+     - 3.59 ns
    * - DC gain at the swing ends
-     - (1.1 / 0.7 mV - 1) / 0.4086
+     - (1.1 / 0.7 mV - 1) / 0.4088
      - 71.7 dB, 72 dB
    * - Cs/Cf allowance, systematic
      - 0.15 mV / 0.75 V
@@ -451,26 +455,26 @@ Each derived figure is compared in tests/sizing.test with its own formula at the
      - 3 x 0.0303 % x 0.80 V
      - 0.727 mV
    * - Settling at the worst point
-     - 0.468 x exp(-(40.21 ns - (0.6 + 0.642 x 1.1 - 0.468) / 130.8 V/us) / 3.580 ns)
+     - 0.468 x exp(-(40.32 ns - (0.6 + 0.642 x 1.1 - 0.468) / 130.4 V/us) / 3.589 ns)
      - 0.037 mV
    * - Worst point
-     - 0.6 / (1 + 0.4086 x 3981) + 0.037 + 0.0002 x 800 mV + 0.727 + 0.4
+     - 0.6 / (1 + 0.4088 x 3981) + 0.037 + 0.0002 x 800 mV + 0.727 + 0.4
      - 1.693 mV
    * - Recovery sample
-     - 1.0 / (1 + 0.4086 x 3981) + 0.3 + 0.4
+     - 1.0 / (1 + 0.4088 x 3981) + 0.3 + 0.4
      - 1.314 mV
    * - Sampled noise, nominal
      - sqrt(2kT / 1.972 pF)
      - 74.7 uV
    * - OTA noise, nominal
-     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.6 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4186 x 3.115 pF x 4))
+     - sqrt(2kT x 1.35 x (1 + (0.58 x 5.6 x 2.25 + 1.35 x 7.5 x 1.25) / 13.5) / (0.4188 x 3.115 pF x 4))
      - 84.0 uV
    * - OTA offset at the output
-     - 3 x sqrt(2) x 8.2 / sqrt(191.42) / 0.4186
+     - 3 x sqrt(2) x 8.2 / sqrt(190.84) / 0.4188
      - 6.01 mV
    * - Supply current
-     - 4.5 x 229.3 uA + 0.44 mA
-     - 1.472 mA
+     - 4.5 x 228.6 uA + 0.466 mA
+     - 1.495 mA
 
 Each limit also has a case just past it and one just inside it, and missing, garbled, unknown and misordered inputs must each stop the run with an error that names the input. The random term is pushed 1 uV past and 1 uV inside the residue limit through a scratch copy of the kit with the coefficient scaled, and the recovery sum against a recovery limit 1 uV below and above it. Made-up kit roots in tests/cases/sizing_kit hold a garbled, a missing and a repeated coefficient, a MIM model without its mismatch term and a kit without its global model file, and the kit name nokit stands for a kit that is not there.
 

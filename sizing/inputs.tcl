@@ -59,7 +59,13 @@ dict set stage_inputs corner mim_low {density 1.78 offset 0.055}
 # schematic, 6.79 ns at ss_hot, the worst of the five corners
 # (`signoff run signoff/mdac.toml --only spec`, 2026-12-21).
 dict set stage_inputs timing nonoverlap_ns 6.79
-dict set stage_inputs timing decision_ns 3.0    ;# regeneration left after the gap at 12.5 mV overdrive, decode and sub-DAC drive
+# decision_ns runs from P2 rising to the applied sub-DAC control, the worst
+# over the five corners of the later of ready and P2 plus the decision
+# logic's delay from it, less the 6.79 ns above. At ss_hot ready comes
+# 6.818 ns after CLK at 1 mV of overdrive (comparator_decision) and the
+# control 2.857 ns later (decision_logic), both on their schematics
+# (`signoff run signoff/mdac.toml --only spec`, 2026-12-21).
+dict set stage_inputs timing decision_ns 2.89
 
 # RAMP
 dict set stage_inputs ramp end_v 1.05           ;# the residue bench's ramp, 5 % past full scale
@@ -114,5 +120,7 @@ dict set stage_inputs currents bias_ma 0.10       ;# bias network
 # Clock phases 0.262 mA and decision logic 0.058 mA at ff_hot with their
 # testbench loads, whole signoff run signoff/mdac.toml --only spec (2026-12-21)
 dict set stage_inputs currents clocks_ma 0.32     ;# clock phases, switch drivers and decision logic
-dict set stage_inputs currents comparators_ma 0.01
+# Both comparators 0.0358 mA at ff_hot, comparator_decision on the
+# schematic (`signoff run signoff/mdac.toml --only spec`, 2026-12-21)
+dict set stage_inputs currents comparators_ma 0.036
 dict set stage_inputs currents ibias_ma 0.01

@@ -59,3 +59,24 @@ def test_no_log_and_no_run_folder_fails():
     result = run(environment={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# A subcircuit that two cells both carry
+def test_identical_redefinition_passes():
+    result = run(CASES / "dropped_lines_twice.txt")
+    assert result.returncode == 0, result.stderr
+    assert "identical: .subckt inverter_x1" in result.stdout
+    assert "dropped:" not in result.stdout
+
+
+def test_redefinition_with_other_sizes_fails():
+    result = run(CASES / "dropped_lines_twice_wider.txt")
+    assert result.returncode != 0
+    assert "redefinition of .subckt inverter_x1" in result.stdout
+    assert "1 netlist lines" in result.stderr
+
+
+def test_redefinition_without_its_deck_fails():
+    result = run(CASES / "dropped_lines_twice_alone.txt")
+    assert result.returncode != 0
+    assert "1 netlist lines" in result.stderr

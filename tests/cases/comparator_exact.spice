@@ -1,0 +1,6 @@
+* no input offset, so each trip point lies on its threshold
+.include comparator_stand_in.spice
+.subckt comparator INP INN REFA REFB VCM P1 P1B P2 P2B LATCH OUT OUTB READY VDD VSS
+XSTAND INP INN REFA REFB VCM P1 P1B P2 P2B LATCH OUT OUTB READY VDD VSS GP GN comparator_stand_in
++ offset=0 output_delay=0.1n ready_delay=1n
+.ends comparator

@@ -1,0 +1,6 @@
+* two cells that carry inverters of one name but other sizes
+.include dropped_lines_cell_a.spice
+.include dropped_lines_cell_wider.spice
+X1 a b vdd 0 cell_a
+X2 b c vdd 0 cell_b
+.end

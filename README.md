@@ -2,7 +2,7 @@
 
 kiesel-tiles is a Magic Tcl library of matched layout primitives for the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1`. Each primitive is a Tcl proc that draws one cell in the open Magic session from a parameter dict and writes the cell's SPICE subcircuit from the same parameters, never from the drawing, so LVS compares two independent descriptions. Devices are drawn by the library's own finger rows on Magic's thick-oxide layers. No device generator of the PDK is placed.
 
-The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA, the clock generator and the decision logic exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst).
+The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA, the clock generator, the decision logic and the comparator exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst, doc/comparator.rst).
 
 ## Status
 
@@ -21,6 +21,7 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its six own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 | `clock_phases` | schematics/clock_phases.spice, cells of the logic family | its three own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 | `decision_logic` | schematics/decision_logic.spice, cells of the logic family | its two own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
+| `comparator` | schematics/comparator.spice, parts in cells/stage_parts.tcl and cells of the logic family | its four locked rows and its own ready order row met on the schematic in signoff/mdac.toml, and checks/comparator_offset.py in CI; not drawn yet |
 
 Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance, each logic output's load), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
 
