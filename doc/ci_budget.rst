@@ -205,3 +205,51 @@ The test step runs mostly in one Magic process, so on 2 cores its wall time stay
      - 14.3
 
 The line for the logic cells comes from a separate ``signoff run --only drc,lvs,pex,spec`` on a configuration that held only the twelve cells, the logic testbench and its two rows (2026-12-21, not committed). The clock and decision testbenches add about 9 core-minutes to the mdac configuration, about 55 s per corner each. The unit tests grew by the testbenches of the logic family, the clock generator and the decision logic on their stand-ins and passed the five core-minutes that we had given them, so we moved three core-minutes to them from the mdac step, which uses half of its share. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while a design study ran ngspice on three other cores of the same machine, so the wall times are longer than on an idle machine.
+
+.. list-table:: Landing of issue 12 (comparator on its schematic), 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (41 cells, 21 stage parts, four stage schematics)
+     - 5
+     - 9.4
+     - 9.4
+     - 0.16
+     - 0.16
+   * - Unit tests and own checks (ring checks, tcltest and pytest, 1008 cases, sizing)
+     - 8
+     - 283.4
+     - 289.4
+     - 4.82
+     - 4.8
+   * - signoff primitives (41 cells, 5 locked and 7 own rows at 5 corners, 1 fault)
+     - 15
+     - 45.6
+     - 233.0
+     - 3.88
+     - 1.9
+   * - signoff mdac: the OTA's, clock generator's and decision logic's rows, and the comparator's four locked rows (40 samples) and its ready order row, on their schematics at 5 corners
+     - 37
+     - 435.0
+     - 2982.8
+     - 49.71
+     - 24.9
+   * - Comparator offset check
+     -
+     - 0.1
+     - 0.1
+     - 0.00
+     - 0.00
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 780.1
+     - 3521.0
+     - 58.68
+     - 31.8
+
+The comparator's two testbenches cost about 30 core-minutes of the mdac step. One run of the offset testbench takes 38 s of one core at tt on an idle machine, and 45 runs (five corners and 40 samples) take about 28 core-minutes. The decision testbench takes 132 s a corner with the clock generator in it (Comparator, Run time). The mdac step now uses 49.7 core-minutes against the 37 we gave it, and the whole run 58.7 against 100, 31.8 minutes projected on 2 cores (the test step runs in one process and is counted whole). The stage's benches and its two faults must fit in the rest. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while other work ran on two cores of the same machine.

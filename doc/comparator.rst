@@ -174,7 +174,7 @@ tests/comparator.test runs both testbenches on stand-ins of ideal elements in te
 Results
 -------
 
-Every figure in this section comes from ``signoff run signoff/mdac.toml --only spec -j 3`` on the schematic, 2026-12-21, unless it names another run.
+Every figure in this section comes from ``signoff run signoff/mdac.toml --only spec -j 3`` on the schematic, 2026-12-21, unless it names another run. The whole ``signoff run signoff/mdac.toml`` of the CI run on the same day, on the committed cell, printed the same figures to the digits given here.
 
 Threshold and offset
 ~~~~~~~~~~~~~~~~~~~~
@@ -342,7 +342,7 @@ The two comparators draw 0.030 mA to 0.036 mA, against the 0.01 mA of the archit
 Run time
 ~~~~~~~~
 
-One run of the offset testbench takes 38 s of one core at tt on an idle machine, 28 s of it in its ten transients and most of that in the models' evaluation, so its 45 runs (five corners and 40 samples) cost about 28 core-minutes. The decision testbench takes 132 s at tt, about 11 core-minutes at five corners (both timed with ``ngspice -b`` on the decks that signoff wrote, 2026-12-21). In ``signoff run signoff/mdac.toml --only spec -j 6`` on 8 cores (2026-12-21) the 45 offset runs took 1665 s and the five decision runs 588 s, summed over the runs, and the whole spec step 664 s wall. The comparator triples the mdac sign-off's cost (CI time).
+One run of the offset testbench takes 38 s of one core at tt on an idle machine, 28 s of it in its ten transients and most of that in the models' evaluation, so its 45 runs (five corners and 40 samples) cost about 28 core-minutes. The decision testbench takes 132 s at tt, about 11 core-minutes at five corners (both timed with ``ngspice -b`` on the decks that signoff wrote, 2026-12-21). In ``signoff run signoff/mdac.toml --only spec -j 6`` on 8 cores (2026-12-21) the 45 offset runs took 1665 s and the five decision runs 588 s, summed over the runs, and the whole spec step 664 s wall. The comparator raised the mdac sign-off from 19 to 50 core-minutes in CI (CI time).
 
 Not met or not done
 -------------------
