@@ -34,23 +34,23 @@ def test_both_comparators_met():
     assert "(ss_hot)" in result.stdout and "(ff_cold)" in result.stdout
 
 
-def test_high_just_past_the_limit_fails():
-    result = check("high_past.csv")
+# JUST PAST THE LIMIT
+# case, printed sum, the worst nominal as printed
+@pytest.mark.parametrize("case, printed, worst", [
+    ("high_past.csv", "offset_sum_high_mv = 50.0100", "+20.000 mV (tt)"),
+    ("low_past.csv", "offset_sum_low_mv = 50.0100", "-20.500 mV (ss_cold)"),
+])
+def test_just_past_the_limit_fails(case, printed, worst):
+    result = check(case)
     assert result.returncode != 0
-    assert "offset_sum_high_mv = 50.0100" in result.stdout
+    assert printed in result.stdout
+    assert worst in result.stdout
     assert "1 comparator(s) above the limit" in result.stderr
 
 
 def test_high_just_inside_the_limit_is_met():
     values = script_runs.printed(check("high_inside.csv"))
     assert values["offset_sum_high_mv"] == pytest.approx(49.99, abs=1e-3)
-
-
-def test_low_just_past_the_limit_fails_with_a_negative_worst():
-    result = check("low_past.csv")
-    assert result.returncode != 0
-    assert "offset_sum_low_mv = 50.0100" in result.stdout
-    assert "-20.500 mV (ss_cold)" in result.stdout
 
 
 # signoff's values.csv may hold a 3sigma row's pair twice, and rows of

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 import script_runs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +24,18 @@ def test_kit_notes_are_not_dropped_lines():
     assert "dropped:" not in result.stdout
 
 
-def test_dropped_capacitor_fails():
-    result = run(CASES / "dropped_lines_capacitor.txt")
+# LOGS THAT FAIL
+# case, text in the printed lines, text in the refusal
+@pytest.mark.parametrize("case, printed, refusal", [
+    ("dropped_lines_capacitor.txt", "c.x21.c4f", "1 netlist lines"),
+    ("dropped_lines_twice_wider.txt", "redefinition of .subckt inverter_x1", "1 netlist lines"),
+    ("dropped_lines_twice_alone.txt", "redefinition of .subckt inverter_x1", "1 netlist lines"),
+])
+def test_dropped_line_fails(case, printed, refusal):
+    result = run(CASES / case)
     assert result.returncode != 0
-    assert "c.x21.c4f" in result.stdout
-    assert "1 netlist lines" in result.stderr
+    assert printed in result.stdout
+    assert refusal in result.stderr
 
 
 def test_every_zeroed_source_is_counted():
@@ -68,15 +77,3 @@ def test_identical_redefinition_passes():
     assert "identical: .subckt inverter_x1" in result.stdout
     assert "dropped:" not in result.stdout
 
-
-def test_redefinition_with_other_sizes_fails():
-    result = run(CASES / "dropped_lines_twice_wider.txt")
-    assert result.returncode != 0
-    assert "redefinition of .subckt inverter_x1" in result.stdout
-    assert "1 netlist lines" in result.stderr
-
-
-def test_redefinition_without_its_deck_fails():
-    result = run(CASES / "dropped_lines_twice_alone.txt")
-    assert result.returncode != 0
-    assert "1 netlist lines" in result.stderr
