@@ -291,6 +291,8 @@ The thresholds are the quantisation levels of the 1.5-bit stage times Vref, +0.2
      - 0.0625
      - equal
 
+The script also writes the plain 2-bit row (levels 0 and ±0.5 Vref, four codes), because the behavioural pipeline takes it as its last flash (Behavioural pipeline, The model).
+
 The 3.5-bit row of Table 4-1 prints its fourth level as "±4375", which we read as ±0.4375. Table 4-1 has no offset column, so the largest offset is checked against half the spacing of the table's own levels.
 
 Equations

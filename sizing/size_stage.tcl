@@ -430,9 +430,10 @@ proc sizing::size {inputs} {
     set kt [expr {$boltzmann * $kelvin}]
 
     # RSD thresholds and offset tolerance of the 1.5-bit stage
+    # The 2-bit row is the pipeline's last flash, which has no redundancy.
     set rsd {}
-    foreach {resolution bits} {1.5 1 2.5 2 3.5 3} {
-        dict set rsd $resolution [rsd_stage $bits 1]
+    foreach {resolution bits redundancy} {1.5 1 1 2 2 0 2.5 2 1 3.5 3 1} {
+        dict set rsd $resolution [rsd_stage $bits $redundancy]
     }
     set stage [dict get $rsd 1.5]
     lassign [dict get $stage levels] level_low level_high

@@ -49,6 +49,7 @@ set stage_sizing {
     residue_total_mv 1.99286
     rsd {
         1.5 {levels_count 2 levels {-0.25 0.25} codes 3 n_max 0 gain 2 offset_max 0.25}
+        2 {levels_count 3 levels {-0.5 0 0.5} codes 4 n_max 1 gain 4 offset_max 0}
         2.5 {levels_count 6 levels {-0.625 -0.375 -0.125 0.125 0.375 0.625} codes 7 n_max 2 gain 4 offset_max 0.125}
         3.5 {levels_count 14 levels {-0.8125 -0.6875 -0.5625 -0.4375 -0.3125 -0.1875 -0.0625 0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125} codes 15 n_max 6 gain 8 offset_max 0.0625}
     }
