@@ -48,3 +48,10 @@ check-rings: layouts
 .PHONY: sizing
 sizing:
 	tclsh sizing/size_stage.tcl build/sizing
+
+# LONG RECORDS
+# Outside CI: the behavioural pipeline's long records, figures and plots
+.PHONY: characterise
+characterise:
+	mkdir -p build/characterise
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" analysis/characterise.py build/characterise
