@@ -253,3 +253,27 @@ The line for the logic cells comes from a separate ``signoff run --only drc,lvs,
      - 31.8
 
 The comparator's two testbenches cost about 30 core-minutes of the mdac step. One run of the offset testbench takes 38 s of one core at tt on an idle machine, and 45 runs (five corners and 40 samples) take about 28 core-minutes. The decision testbench takes 132 s a corner with the clock generator in it (Comparator, Run time). The mdac step now uses 49.7 core-minutes against the 37 we gave it, and the whole run 58.7 against 100, 31.8 minutes projected on 2 cores (the test step runs in one process and is counted whole). The stage's benches and its two faults must fit in the rest. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, while other work ran on two cores of the same machine.
+
+.. list-table:: Landing of issue 13 (behavioural pipeline, FFT figures and histograms), 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Unit tests and own checks (ring checks, tcltest and pytest, 1121 cases, sizing)
+     - 8
+     - 273.0
+     - 281.8
+     - 4.70
+     - 4.7
+   * - of which the 112 pipeline cases (tests/test_pipeline*.py)
+     -
+     - 13.4
+     - 14.2
+     - 0.24
+     - 0.24
+
+Only ``make test`` was timed for this landing, with ``/usr/bin/time`` on the working clone. The landing adds no testbench, row or configuration to ``signoff``, so its steps were not run again, and ``make characterise`` (about 4 s of processor time) is not part of CI.

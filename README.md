@@ -27,7 +27,7 @@ Every testbench also checks its own input. A post script fails the run when ngsp
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. checks/comparator_offset.py holds each comparator's worst nominal trip-point error plus 3 sigma of its Monte Carlo samples to 50 mV, read from the mdac run's spec/values.csv (design review of the stage plan, R5). It is tested by `make test` on hand-written values and is not run by CI yet, because the comparator rows have no values until the comparator exists. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. checks/comparator_offset.py holds each comparator's worst nominal trip-point error plus 3 sigma of its Monte Carlo samples to 50 mV, read from the mdac run's spec/values.csv (design review of the stage plan, R5). It is tested by `make test` on hand-written values and is not run by CI yet, because the comparator rows have no values until the comparator exists. The behavioural 10-bit pipeline (analysis/pipeline.py, doc/pipeline_model.rst) gives SNDR, THD and SFDR from a coherent FFT and DNL and INL from sine and ramp histograms. Its tests run in `make test`, and the conversion bench of the stage will call it as its post script. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
@@ -35,6 +35,7 @@ signoff's LVS refuses a cell whose schematic holds no device, and a lone guard r
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs `signoff run` on each configuration |
 | `make test` | builds the layouts, runs the guard ring check on every pair and mirror cell, and runs the project's own tests (tcltest under Magic, pytest under `$PYTHON_EXE`), ending with a line `N passed, N failed` |
+| `make characterise` | outside CI, runs the behavioural pipeline's long records and writes their figures and PNG plots into build/characterise (doc/pipeline_model.rst) |
 | `.ci/run` | installs what CI needs, runs `make test`, runs `signoff run` whole on signoff/primitives.toml and signoff/mdac.toml and prints `signoff/pending` |
 
 A failing test that is kept as a known miss is named in `tests/misses` with its reason, and does not fail the run.
@@ -56,6 +57,7 @@ These are used where they lie on the machine and are not installed by the projec
 | schematics/ | hand-written SPICE of the stage's cells, assembled with their parts into build/stage/ |
 | benches/ | ngspice testbenches of the specification's rows |
 | checks/ | own layout checks, and the comparator offset check on signoff's values |
+| analysis/ | Python studies and analyses: the behavioural 10-bit pipeline, its FFT figures and the sine and ramp histograms, the switch studies |
 | signoff/ | signoff configurations, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases, tests/fixtures, tests/faults |
 | doc/ | primitive notes, design review table, CI budget |
