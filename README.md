@@ -27,7 +27,7 @@ Every testbench also checks its own input. A post script fails the run when ngsp
 
 The OTA's testbenches are tested on a stand-in OTA of ideal elements whose figures are computed by hand. They deselect ngspice's fallback to a transient operating point, so a singular circuit fails the run in seconds (doc/primitives.rst, OTA testbenches).
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. checks/comparator_offset.py holds each comparator's worst nominal trip-point error plus 3 sigma of its Monte Carlo samples to 50 mV, read from the mdac run's spec/values.csv (design review of the stage plan, R5). It is tested by `make test` on hand-written values and is not run by CI yet, because the comparator rows have no values until the comparator exists. The behavioural 10-bit pipeline (analysis/pipeline.py, doc/pipeline_model.rst) gives SNDR, THD and SFDR from a coherent FFT and DNL and INL from sine and ramp histograms. Its tests run in `make test`, and the conversion bench of the stage will call it as its post script. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring is one tap wire, so the rings' LVS items are open on a 'tool:' row of `signoff/pending`. `make test` stands in for them with checks/ring_nets.tcl, which extracts each ring with Magic and requires one net that carries the ring's port, and with checks/guard_rings.py (KLayout), which requires each ring cell's tap to be one closed ring. The same KLayout check requires a closed tap ring around every device of every pair, mirror, switch and logic cell. checks/comparator_offset.py holds each comparator's worst nominal trip-point error plus 3 sigma of its Monte Carlo samples to 50 mV, read from the mdac run's spec/values.csv (design review of the stage plan, R5). It is tested by `make test` on hand-written values, and CI runs it on the mdac run after signoff. The behavioural 10-bit pipeline (analysis/pipeline.py, doc/pipeline_model.rst) gives SNDR, THD and SFDR from a coherent FFT and DNL and INL from sine and ramp histograms. Its tests run in `make test`, and the conversion bench of the stage will call it as its post script. Everything else that is not met or not built yet is a row of `signoff/pending`, which CI prints. The figures of every cell are in doc/primitives.rst, with the run that made them.
 
 ## Commands
 
