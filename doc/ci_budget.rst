@@ -263,17 +263,41 @@ The comparator's two testbenches cost about 30 core-minutes of the mdac step. On
      - Processor (s)
      - Core-minutes
      - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (41 cells, 21 stage parts, four stage schematics)
+     - 5
+     - 8.5
+     - 8.5
+     - 0.14
+     - 0.14
    * - Unit tests and own checks (ring checks, tcltest and pytest, 1121 cases, sizing)
      - 8
-     - 273.0
-     - 281.8
-     - 4.70
-     - 4.7
-   * - of which the 112 pipeline cases (tests/test_pipeline*.py)
+     - 266.7
+     - 276.2
+     - 4.60
+     - 4.6
+   * - of which the 112 pipeline cases (tests/test_pipeline*.py, timed alone)
      -
      - 13.4
      - 14.2
      - 0.24
      - 0.24
+   * - signoff primitives (41 cells, 5 locked and 7 own rows at 5 corners, 1 fault)
+     - 15
+     - 38.9
+     - 217.0
+     - 3.62
+     - 1.8
+   * - signoff mdac (as for issue 12)
+     - 37
+     - 406.9
+     - 2735.8
+     - 45.60
+     - 22.8
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 726.0
+     - 3242.4
+     - 54.04
+     - 29.4
 
-Only ``make test`` was timed for this landing, with ``/usr/bin/time`` on the working clone. The landing adds no testbench, row or configuration to ``signoff``, so its steps were not run again, and ``make characterise`` (about 4 s of processor time) is not part of CI.
+The pipeline's tests add 14 s of processor time. The landing adds no testbench, row or configuration to ``signoff``, and ``make characterise`` (about 4 s of processor time) is not part of CI. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME while other work ran on the same machine, and its mdac step took 8 % less processor time than the run of issue 12 on the same benches.
