@@ -308,8 +308,8 @@ Parallel fingers in the simulated netlists
 The library writes every finger as its own device, which LVS wants. ngspice then evaluates the kit's model and expands the kit's device subcircuit once per finger, and the stage with its next-stage load holds 3,171 transistors (2,251 in the stage, 920 in the load, 646 of each in the clock generators). We tried assembling build/stage/ with the identical fingers of each part written once, with m and the kit's mult, which scales the device's mismatch as the sum of the fingers would (on 30 fixed seeds one W = 2 um device with m = 4 and mult = 4 spread 2.66 % in drain current against 2.34 % for four separate fingers and 5.09 % for m = 4 without mult; a single device of W = 8 um with nf = 4 drew 4.5 % less current, so nf is not equivalent). All runs were ``ngspice -b`` on decks that signoff wrote, 2026-12-21, with the netlist rewritten and not committed.
 
 - The offset testbench at tt took 12.7 s in place of 38 s and printed the same trip points and network ratio. The OTA's step testbench at tt printed the same figures in 7.2 s.
-- A whole ``signoff run signoff/mdac.toml --only spec -j 4`` took 20.5 processor-minutes in place of about 46 and gave every nominal figure within 0.05 %. The comparators' 3 sigma moved by 10 % to 15 %, as a new set of 40 draws does.
+- A whole ``signoff run signoff/mdac.toml --only spec -j 4`` took 20.5 processor-minutes in place of about 46 and gave every other nominal figure within 0.05 % (the OTA loop testbench failed, below). The comparators' 3 sigma moved by 10 % to 15 %, as a new set of 40 draws does.
 - The stage with its load, on the deck of its cost measurement at tt, spent about 6 minutes in set-up before its transient (55 s for 2.6 clock cycles). With only the logic cells' fingers merged the set-up fell to about 2 minutes and the transient to 27 s, with the same residue to 0.01 mV.
-- With every part merged, the OTA loop testbench's operating point at ff_cold failed. Its Newton iterations left the tail mirror's reference node at -2.9 V, which marks a second solution basin of the bounded search on the CMFB node, not a fault of the merged netlist, and the stage's own deck failed its first operating point the same way.
+- With every part merged, the OTA loop testbench's operating point at ff_cold failed. Its Newton iterations left the tail mirror's reference node at -2.9 V, and a run with a larger iteration limit converged but its search did not find the held point. We read this as a second solution reached from another starting point, which we have not shown. The stage's own deck failed its first operating point in the same way.
 
 The change is not adopted. It waits on operating-point searches that start from node sets near the right solution, and the stage's benches are costed on the finger-by-finger netlist meanwhile.
