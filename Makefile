@@ -9,7 +9,7 @@ all: layouts signoff
 # LAYOUTS
 layouts: build/primitives.stamp build/schematics.stamp
 
-build/primitives.stamp: $(LIBRARY) cells/primitives.tcl cells/primitive_sizes.tcl cells/stage_parts.tcl
+build/primitives.stamp: $(LIBRARY) cells/primitives.tcl cells/primitive_sizes.tcl cells/stage_parts.tcl sizing/stage.tcl
 	mkdir -p build
 	$(MAGIC) cells/primitives.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
 	grep -c '^built ' build/primitives.log

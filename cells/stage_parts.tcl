@@ -30,5 +30,16 @@ set stage_parts {
         comparator_sample     {form cmos w 1 fingers 2 p_fingers 2}
         comparator_short_input     {form cmos w 0.5 fingers 8 p_fingers 8}
         comparator_short_reference {form cmos w 0.5 fingers 2 p_fingers 2}
+        stage_input_switch {form cmos w 5 fingers 4 p_fingers 10}
+        stage_reset_switch {form cmos w 5 fingers 2 p_fingers 4}
     }
 }
+
+# STAGE ARRAY
+# Cs and Cf of both sides at the sizing's unit and count, read from the
+# generated sizing so that the drawn banks can't drift from it
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing stage.tcl]
+set units [dict get $stage_sizing bank_units]
+dict set stage_parts capacitor_array stage_array [list unit [dict get $stage_sizing unit_side_um] banks [list \
+    [list CSP $units SUMP BSP] [list CFP $units SUMP BFP] [list CSN $units SUMN BSN] [list CFN $units SUMN BFN]]]
+unset units
