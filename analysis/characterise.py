@@ -59,13 +59,9 @@ def fft(report, name, model, samples, cycles, amplitude=1.0):
 # moves with the phase at which the record starts
 def short_record_spread(report, model):
     samples, cycles = BENCH_RECORD
-    values = []
-    for index in range(PHASES):
-        phase = 2 * math.pi * index / PHASES / samples
-        inputs = model.sizing.reference_v * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + phase)
-        values.append(spectrum.figures(model.convert(inputs), cycles)[0]["sndr_db"])
-    report.add(f"ideal_{samples}_sndr_db_lowest_of_{PHASES}_phases", min(values))
-    report.add(f"ideal_{samples}_sndr_db_highest_of_{PHASES}_phases", max(values))
+    lowest, highest = pipeline.phase_spread(model, samples, cycles, model.sizing.reference_v, PHASES)
+    report.add(f"ideal_{samples}_sndr_db_lowest_of_{PHASES}_phases", lowest)
+    report.add(f"ideal_{samples}_sndr_db_highest_of_{PHASES}_phases", highest)
 
 
 def histograms(report, name, model):

@@ -23,6 +23,7 @@ TABLE_HEADER = ["input_v", "decision", "residue_v"]
 SEED = 1
 PHASE = 0.3         # rad, keeps the samples off the sine's own symmetry
 OVERDRIVE = 1.01    # histogram inputs pass both ends of the range
+PHASES = 2048       # starting phases of a record's spread
 
 
 class ModelError(Exception):
@@ -151,9 +152,9 @@ class Pipeline:
 
 
 # INPUTS
-def sine_input(samples, cycles, amplitude_v, offset_v=0.0):
-    phase = 2 * np.pi * cycles * np.arange(samples) / samples + PHASE
-    return offset_v + amplitude_v * np.sin(phase)
+def sine_input(samples, cycles, amplitude_v, offset_v=0.0, phase=PHASE):
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples + phase
+    return offset_v + amplitude_v * np.sin(angle)
 
 
 def ramp_input(samples, span_v):
@@ -167,6 +168,29 @@ def coherent_cycles(samples, fraction):
         if math.gcd(cycles, samples) == 1:
             return cycles
     raise ModelError(f"no coherent cycles for {samples} samples")
+
+
+# SHORT RECORDS
+# A coherent record of M samples holds the sine at M evenly spaced phases,
+# so moving its start by 2 pi / M only rotates the record. The starting
+# phases of one such step give every record there is.
+def phase_spread(converter, samples, cycles, amplitude_v, phases=PHASES, seed=SEED):
+    values = []
+    for index in range(phases):
+        phase = 2 * np.pi * index / phases / samples
+        codes = converter.convert(sine_input(samples, cycles, amplitude_v, phase=phase), seed)
+        values.append(spectrum.figures(codes, cycles)[0]["sndr_db"])
+    return min(values), max(values)
+
+
+# Phase and amplitude of the sine that a first stage sampled, fitted at the
+# record's own frequency to the inputs that its decisions and residues give
+def sampled_sine(decisions, residues, cycles, sizing):
+    inputs = (np.asarray(residues) + sizing.ratio * sizing.reference_v * np.asarray(decisions)) / (1 + sizing.ratio)
+    angle = 2 * np.pi * cycles * np.arange(len(inputs)) / len(inputs)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, inputs, rcond=None)
+    return math.atan2(cosine, sine) % (2 * np.pi), math.hypot(sine, cosine)
 
 
 # READING
@@ -261,13 +285,25 @@ def write_codes(path, codes):
     Path(path).write_text("\n".join(map(str, codes.tolist())) + "\n")
 
 
+# The ideal figure is that of ideal stages on the applied sine, sampled at
+# the phase fitted to the record, so it shows what the record alone allows.
 def conversion(options):
     folder = run_folder(options.folder)
     sizing = stage_sizing.read(options.sizing)
     decisions, residues = read_samples(folder / SAMPLES_FILE)
-    codes = Pipeline(sizing).convert_samples(decisions, residues)
+    if options.samples is not None and len(decisions) != options.samples:
+        raise ModelError(f"{folder / SAMPLES_FILE} holds {len(decisions)} samples, the record has {options.samples}")
+    converter = Pipeline(sizing)
+    codes = converter.convert_samples(decisions, residues)
     figures, _ = spectrum.figures(codes, options.cycles)
     print_figures(figures, samples=len(codes), cycles=options.cycles)
+
+    phase, amplitude = sampled_sine(decisions, residues, options.cycles, sizing)
+    applied = sine_input(len(codes), options.cycles, options.amplitude * sizing.reference_v, phase=phase)
+    ideal, _ = spectrum.figures(converter.convert(applied), options.cycles)
+    print(f"sampled_phase_rad = {phase:.6f}")
+    print(f"sampled_amplitude_v = {amplitude:.6f}")
+    print(f"ideal_sndr_db = {ideal['sndr_db']:.3f}")
 
 
 def sine(options):
@@ -278,6 +314,17 @@ def sine(options):
     print_figures(figures, samples=options.samples, cycles=options.cycles)
     if options.codes:
         write_codes(options.codes, codes)
+
+
+def spread(options):
+    converter = model(options)
+    lowest, highest = phase_spread(converter, options.samples, options.cycles,
+                                   options.amplitude * converter.sizing.reference_v, options.phases, options.seed)
+    print(f"samples = {options.samples}")
+    print(f"cycles = {options.cycles}")
+    print(f"phases = {options.phases}")
+    print(f"sndr_db_lowest = {lowest:.3f}")
+    print(f"sndr_db_highest = {highest:.3f}")
 
 
 def ramp(options):
@@ -333,6 +380,8 @@ def arguments_parser():
     command = commands.add_parser("conversion", help="first stage from a run's samples, FFT figures")
     command.add_argument("folder", nargs="?", help=f"run folder holding {SAMPLES_FILE}, default SIGNOFF_DIR")
     command.add_argument("--cycles", type=int, required=True)
+    command.add_argument("--samples", type=int, help="refuse a record of any other length")
+    command.add_argument("--amplitude", type=float, default=1.0, help="applied sine in units of Vref, for the ideal figure")
     command.set_defaults(run=conversion)
 
     command = commands.add_parser("sine", help="coherent sine through the model, FFT figures")
@@ -342,6 +391,14 @@ def arguments_parser():
     command.add_argument("--codes", help="also write the codes, one a line")
     stage_options(command)
     command.set_defaults(run=sine)
+
+    command = commands.add_parser("spread", help="lowest and highest SNDR of a coherent sine over its starting phase")
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--cycles", type=int, required=True)
+    command.add_argument("--amplitude", type=float, default=1.0, help="in units of Vref")
+    command.add_argument("--phases", type=int, default=PHASES, help="starting phases over one sample step")
+    stage_options(command)
+    command.set_defaults(run=spread)
 
     command = commands.add_parser("ramp", help="ramp through the model, codes written one a line")
     command.add_argument("--samples", type=int, required=True)
@@ -360,7 +417,7 @@ def arguments_parser():
 
 def main(arguments=None):
     options = arguments_parser().parse_args(arguments)
-    for name in ("samples", "cycles"):
+    for name in ("samples", "cycles", "phases"):
         if getattr(options, name, 1) is not None and getattr(options, name, 1) < 1:
             sys.exit(f"pipeline: --{name} must be at least 1")
     try:

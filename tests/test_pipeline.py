@@ -282,6 +282,92 @@ def test_incoherent_cycles_refused(tmp_path):
     assert "not coherent" in refused("conversion", conversion_folder(tmp_path), "--cycles", "62")
 
 
+def test_record_of_another_length_refused(tmp_path):
+    folder = conversion_folder(tmp_path)
+    assert "holds 128 samples, the record has 127" in refused("conversion", folder, "--cycles", "61", "--samples", "127")
+    assert script_runs.printed(run("conversion", folder, "--cycles", "61", "--samples", "128"))["samples"] == 128
+
+
+# SAMPLED PHASE AND THE RECORD'S IDEAL FIGURE
+def test_sampled_sine_of_the_ideal_record():
+    decisions, residues = pipeline.read_samples(CASES / "stage_samples.txt")
+    phase, amplitude = pipeline.sampled_sine(decisions, residues, 61, sizing)
+    assert phase == pytest.approx(0.3, abs=1e-9)
+    assert amplitude == pytest.approx(1.0, abs=1e-9)
+
+
+# An offset on every residue is taken by the fit's constant term.
+@pytest.mark.parametrize("phase", [0.05, 1.2, 4.0])
+def test_sampled_sine_with_an_offset(phase):
+    inputs = pipeline.sine_input(17, 8, 0.9, phase=phase)
+    decisions = IDEAL.stages[0].decide(inputs)
+    residues = IDEAL.stages[0].residue(inputs, decisions, None) + 0.002
+    fitted, amplitude = pipeline.sampled_sine(decisions, residues, 8, sizing)
+    assert fitted == pytest.approx(phase, abs=1e-9)
+    assert amplitude == pytest.approx(0.9, abs=1e-9)
+
+
+# A stage 1 % short of gain gives the inputs (1 - e) Vin + e D Vref / 2,
+# whose steps at the thresholds pull the fit by a few 1e-4 rad and give
+# back part of the lost amplitude.
+def test_sampled_sine_with_a_gain_error():
+    inputs = pipeline.sine_input(17, 8, 0.9, phase=1.2)
+    stage = replace(pipeline.ideal_stage(sizing), gain_error=0.01)
+    decisions = stage.decide(inputs)
+    fitted, amplitude = pipeline.sampled_sine(decisions, stage.residue(inputs, decisions, None), 8, sizing)
+    assert abs(fitted - 1.2) < 1e-3
+    assert 0.9 * 0.99 < amplitude < 0.9
+
+
+def test_ideal_figure_follows_the_sampled_phase(tmp_path):
+    inputs = pipeline.sine_input(128, 61, sizing.reference_v, phase=1.0)
+    decisions = IDEAL.stages[0].decide(inputs)
+    residues = IDEAL.stages[0].residue(inputs, decisions, None)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = ["decision residue_v"] + [f"{decision} {residue:.12g}" for decision, residue in zip(decisions, residues)]
+    (folder / pipeline.SAMPLES_FILE).write_text("\n".join(lines) + "\n")
+    bench = script_runs.printed(run("conversion", folder, "--cycles", "61"))
+    figures, _ = spectrum.figures(IDEAL.convert(inputs), 61)
+    assert bench["sampled_phase_rad"] == pytest.approx(1.0, abs=1e-6)
+    assert bench["ideal_sndr_db"] == pytest.approx(figures["sndr_db"], abs=1e-3)
+    assert bench["sndr_db"] == pytest.approx(figures["sndr_db"], abs=1e-3)
+
+
+# SPREAD OVER THE STARTING PHASE
+# A step of 2 pi / M rotates the record, so the figure repeats.
+def test_phase_step_rotates_the_record():
+    step = 2 * np.pi / 17
+    for phase in (0.1, 0.3, 0.37):
+        first, second = (spectrum.figures(IDEAL.convert(pipeline.sine_input(17, 8, 1.0, phase=value)), 8)[0]["sndr_db"]
+                         for value in (phase, phase + step))
+        assert first == pytest.approx(second, abs=1e-9)
+
+
+def test_spread_is_the_extremes_of_its_phases():
+    figures = [spectrum.figures(IDEAL.convert(pipeline.sine_input(17, 8, 1.0, phase=2 * np.pi * index / 64 / 17)), 8)[0]["sndr_db"]
+               for index in range(64)]
+    assert min(figures) != max(figures)
+    assert pipeline.phase_spread(IDEAL, 17, 8, 1.0, 64) == (min(figures), max(figures))
+
+
+def test_spread_of_the_bench_record():
+    values = script_runs.printed(run("spread", "--samples", "128", "--cycles", "61", "--phases", "512"))
+    assert values["sndr_db_lowest"] == pytest.approx(60.397, abs=1e-3)
+    assert values["sndr_db_highest"] == pytest.approx(63.533, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--phases", "0"], "--phases must be at least 1"),
+    (["--cycles", "14"], "not coherent"),
+    (["--gain-error", "1"], "from 0 to below 1"),
+])
+def test_spread_refused(arguments, message):
+    options = {"--samples": "32", "--cycles": "15"}
+    options.update(dict(zip(arguments[::2], arguments[1::2])))
+    assert message in refused("spread", *[item for pair in options.items() for item in pair])
+
+
 # COMMAND-LINE STAGE OPTIONS
 @pytest.mark.parametrize("option, value, message", [
     ("--noise-v", "-0.001", "must not be negative"),
