@@ -1,0 +1,3 @@
+* 1.4895 mA from VDD and 10 uA of IBIAS, 1.4995 mA in all
+.include mdac_stand_in.spice
+.param stand_in_supply = 1.4895m
