@@ -56,7 +56,8 @@ class Canvas:
                             for dy in range(SCALE):
                                 self.dot([left + dx], [top + dy], colour)
 
-    def png(self):
+    # A note goes into a tEXt chunk under the keyword Comment.
+    def png(self, note=""):
         height, width, _ = self.pixels.shape
         raw = b"".join(b"\x00" + self.pixels[row].tobytes() for row in range(height))
 
@@ -64,7 +65,8 @@ class Canvas:
             return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
 
         header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-        return b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9)) \
+        text = chunk(b"tEXt", b"Comment\x00" + note.encode("latin-1")) if note else b""
+        return b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + text + chunk(b"IDAT", zlib.compress(raw, 9)) \
             + chunk(b"IEND", b"")
 
 
@@ -108,7 +110,7 @@ def panel(canvas, box, series, title, x_label, y_range):
 
 
 # Panels stacked top to bottom, each (series, title, x label, y range)
-def write(path, panels, width=900, panel_height=300):
+def write(path, panels, width=900, panel_height=300, note=""):
     canvas = Canvas(width, panel_height * len(panels))
     left_margin, right_margin, top_margin, bottom_margin = MARGIN
     for index, (series, title, x_label, y_range) in enumerate(panels):
@@ -116,4 +118,4 @@ def write(path, panels, width=900, panel_height=300):
         box = (left_margin, offset + top_margin, width - right_margin, offset + panel_height - bottom_margin)
         panel(canvas, box, series, title, x_label, y_range)
     with open(path, "wb") as output:
-        output.write(canvas.png())
+        output.write(canvas.png(note))
