@@ -11,6 +11,7 @@ MESSAGES = [
     re.compile(r"Illegal continuation line: ignored"),
     re.compile(r"Cannot read instance name in .*, ignored"),
     re.compile(r"redefinition of \.subckt \S+, ignored"),
+    re.compile(r"(IC|Nodeset) on non-existent node - \S+, ignored"),
 ]
 
 # a run that got as far as its control block prints this

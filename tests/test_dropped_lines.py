@@ -45,6 +45,14 @@ def test_every_zeroed_source_is_counted():
     assert "2 netlist lines" in result.stderr
 
 
+# A start value for a net that the netlist does not hold is dropped too.
+def test_initial_conditions_on_missing_nets_fail():
+    result = run(CASES / "dropped_lines_initial_condition.txt")
+    assert result.returncode != 0
+    assert "xstage.cmfb" in result.stdout and "xload.sump" in result.stdout
+    assert "2 netlist lines" in result.stderr
+
+
 def test_unfinished_run_fails():
     result = run(CASES / "dropped_lines_unfinished.txt")
     assert result.returncode != 0
