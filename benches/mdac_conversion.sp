@@ -8,6 +8,8 @@
 .param decoupling = 100p
 .param bias_current = 10u
 .param code_load = 10f
+.param charge_scale = 1p
+.param supply_scale = 1n
 .param period = 100n
 .param edge = 0.2n
 .param read_delay = 50n
@@ -40,10 +42,13 @@
 .csparam record_cycles = {record_cycles}
 .csparam record_fall = {record_fall}
 .csparam stop = {stop}
-.csparam expected_load = {c_sample + c_feedback}
+.csparam expected_load = {c_load}
+.csparam expected_memory = {c_sample + c_feedback}
 .csparam expected_decoupling = {decoupling}
 .csparam expected_source_ohm = {source_ohm}
 .csparam expected_code_load = {code_load}
+.csparam charge_scale = {charge_scale}
+.csparam supply_scale = {supply_scale}
 
 * CLOCK
 * CLK starts high, in P1. The next stage runs on the inverted clock.
@@ -67,18 +72,43 @@ CVCM vcm 0 {decoupling}
 
 * STAGE
 * IBIAS comes from the stage's own supply, so the supply figure holds it.
+* The supply's charge is integrated on 1 nF, like the next stage's below.
 VDD vdd 0 {supply}
 IBIAS vdd ibias {bias_current}
+FSUPPLY supply_charge 0 vdd 1
+CSUPPLY supply_charge 0 {supply_scale}
+.ic v(supply_charge)=0
 XSTAGE vdd 0 inp inn outp outn outp outn refp refn vcm ibias clk d1 d0 mdac_stage
 CD1 d1 0 {code_load}
 CD0 d0 0 {code_load}
 
 * NEXT STAGE
 * Its own supply keeps its clock and comparators out of the supply figure.
+.include build/stage/stage_load.spice
 VLOADP outp loadp 0
 VLOADN outn loadn 0
 VDDLOAD vddload 0 {supply}
 XLOAD loadp loadn vcm clkb vddload 0 stage_load
+
+* NEXT STAGE CHARGE
+* The differential current into the next stage charges 1 pF. The simulator
+* integrates it by its own rule, so its charge follows C dV of the load,
+* where an integral of the current's time points falls short after each
+* switch closes.
+FCHARGEP 0 load_charge vloadp 1
+FCHARGEN load_charge 0 vloadn 1
+CCHARGE load_charge 0 {charge_scale}
+.ic v(load_charge)=0
+
+* PRE-SETTLE
+* The CMFB node has no DC path. An ideal common-mode servo sets it through
+* 1e14 H at the operating point, where the switched-capacitor loop would
+* settle, and the inductor keeps that current through the run. The next
+* stage's floating plates start at VCM.
+BSERVO servo 0 V = (v(outp) + v(outn)) / 2 - v(vcm) + v(ibias)
+LSERVO servo xstage.cmfb 1e14
+.ic v(xload.sump)={common} v(xload.sumn)={common} v(xload.bsp)={common} v(xload.bfp)={common}
++ v(xload.bsn)={common} v(xload.bfn)={common}
 
 .options klu rshunt=1e12 itl1=100 itl2=50 gminsteps=10 srcsteps=10
 
@@ -94,6 +124,7 @@ let elements_off = elements_off + abs(@cvcm[capacitance] / const.expected_decoup
 let elements_off = elements_off + abs(@rrefp[resistance] / const.expected_source_ohm - 1) + abs(@rrefn[resistance] / const.expected_source_ohm - 1)
 let elements_off = elements_off + abs(@rvcm[resistance] / const.expected_source_ohm - 1)
 let elements_off = elements_off + abs(@cd1[capacitance] / const.expected_code_load - 1) + abs(@cd0[capacitance] / const.expected_code_load - 1)
+let elements_off = elements_off + abs(@ccharge[capacitance] / const.charge_scale - 1) + abs(@csupply[capacitance] / const.supply_scale - 1)
 if elements_off gt 1e-6
   let void = element_not_as_written
 end
@@ -164,21 +195,26 @@ end
 * SAMPLES
 * Each residue 50 ns after the CLK fall that starts P2, when the next stage
 * samples, and its decision 10 ns earlier, clear of the clock generator's
-* delay into P1. The next stage's charge is taken from one reading to the
-* next, against the change of the residue that it holds.
+* delay into P1. The next stage's charge from one reading to the next is
+* fitted to two terms: plates that still hold the previous residue take
+* C dV, and plates that were cleared in between (the comparators' input
+* networks) take C V.
 let decisions = vector(const.record_samples)
 let residues = vector(const.record_samples)
 let low_rail = 0.1 * supply_level
 let high_rail = 0.9 * supply_level
 let undecided = 0
 let invalid = 0
-let charge_moved = 0
-let step_squared = 0
+let sum_step_step = 0
+let sum_step_level = 0
+let sum_level_level = 0
+let sum_charge_step = 0
+let sum_charge_level = 0
 let read_at = const.record_fall - const.period + const.read_delay
 meas tran previous_p find v(outp) at=$&read_at
 meas tran previous_n find v(outn) at=$&read_at
+meas tran previous_charge find v(load_charge) at=$&read_at
 let previous = previous_p - previous_n
-let previous_read = read_at
 let sample = 0
 repeat $&const.record_samples
   let clk_fall = const.record_fall + sample * const.period
@@ -188,17 +224,21 @@ repeat $&const.record_samples
   meas tran code_low find v(d0) at=$&code_at
   meas tran output_p find v(outp) at=$&read_at
   meas tran output_n find v(outn) at=$&read_at
-  meas tran load_charge_p integ i(vloadp) from=$&previous_read to=$&read_at
-  meas tran load_charge_n integ i(vloadn) from=$&previous_read to=$&read_at
+  meas tran charge_level find v(load_charge) at=$&read_at
   let undecided = undecided + (code_high gt low_rail) * (code_high lt high_rail) + (code_low gt low_rail) * (code_low lt high_rail)
   let invalid = invalid + (code_high gt high_rail) * (code_low gt high_rail)
   let decisions[sample] = (code_high gt high_rail) - (code_high lt low_rail) * (code_low lt low_rail)
   let residues[sample] = output_p - output_n
-  let step = residues[sample] - previous
-  let charge_moved = charge_moved + (load_charge_p - load_charge_n) * step
-  let step_squared = step_squared + step * step
+  let level = residues[sample]
+  let step = level - previous
+  let moved = (charge_level - previous_charge) * const.charge_scale
+  let sum_step_step = sum_step_step + step * step
+  let sum_step_level = sum_step_level + step * level
+  let sum_level_level = sum_level_level + level * level
+  let sum_charge_step = sum_charge_step + moved * step
+  let sum_charge_level = sum_charge_level + moved * level
   let previous = residues[sample]
-  let previous_read = read_at
+  let previous_charge = charge_level
   let sample = sample + 1
 end
 if undecided + invalid gt 0
@@ -206,11 +246,17 @@ if undecided + invalid gt 0
 end
 
 * NEXT STAGE LOAD
-* Least-squares capacitance that moves the differential charge
-let load_capacitance = charge_moved / step_squared
-let load_capacitance_pf = 1e12 * load_capacitance
-echo "load_capacitance_pf = $&load_capacitance_pf"
-if abs(load_capacitance / const.expected_load - 1) gt 0.1
+* Its total must lie within 15 % of the sizing's load per output, and the
+* plates that hold the previous residue must carry at least 90 % of Cs + Cf.
+let determinant = sum_step_step * sum_level_level - sum_step_level * sum_step_level
+let load_memory = (sum_charge_step * sum_level_level - sum_charge_level * sum_step_level) / determinant
+let load_direct = (sum_charge_level * sum_step_step - sum_charge_step * sum_step_level) / determinant
+let load_memory_pf = 1e12 * load_memory
+let load_direct_pf = 1e12 * load_direct
+echo "load_memory_pf = $&load_memory_pf"
+echo "load_direct_pf = $&load_direct_pf"
+let load_off = (abs((load_memory + load_direct) / const.expected_load - 1) gt 0.15) + (load_memory lt 0.9 * const.expected_memory)
+if load_off gt 0
   let void = load_capacitance_off
 end
 
@@ -218,8 +264,9 @@ end
 * Whole cycles, CLK rise to CLK rise, over the record
 let supply_start = const.record_fall - const.period / 2
 let supply_end = supply_start + const.record_samples * const.period
-meas tran supply_charge integ i(vdd) from=$&supply_start to=$&supply_end
-let supply_ma = -1000 * supply_charge / (supply_end - supply_start)
+meas tran supply_first find v(supply_charge) at=$&supply_start
+meas tran supply_last find v(supply_charge) at=$&supply_end
+let supply_ma = 1000 * const.supply_scale * (supply_last - supply_first) / (supply_end - supply_start)
 echo "supply_ma = $&supply_ma"
 
 * SAMPLE FILE

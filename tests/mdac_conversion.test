@@ -15,7 +15,8 @@ namespace eval conversion_test {
 # The stand-in's switches open 3.5 ps ahead of the middle of a 0.2 ns CLK
 # edge, which moves one code of the 128 samples, so the cases run with
 # 1 ps edges. Its 10 fs holds ring under the trapezoidal rule, by up to
-# 1 mV, so the cases integrate by Gear.
+# 1 mV, so the cases integrate by Gear. The stand-in holds its own next
+# stage in place of the stage's.
 proc conversion_test::run {case args} {
     variable runs
     set options [dict merge {-substitute {} -form short} $args]
@@ -27,7 +28,7 @@ proc conversion_test::run {case args} {
     file delete -force $folder
     file mkdir $folder
     set samples [file join $folder stage_samples.txt]
-    set substitutions [list {{vdd}} 3.3 stage_samples.txt $samples {.param edge = 0.2n} {.param edge = 1p} {.options klu} {.options klu method=gear}]
+    set substitutions [list {{vdd}} 3.3 stage_samples.txt $samples {.param edge = 0.2n} {.param edge = 1p} {.options klu} {.options klu method=gear} {.include build/stage/stage_load.spice} {}]
     lappend substitutions {*}[dict get $options -substitute]
     if {[dict get $options -form] eq "long"} {
         lappend substitutions {.param long_form = 0} {.param long_form = 1}
@@ -108,10 +109,9 @@ test conversion-found "input and reference levels as applied" -body {
     deck_cases::misread [conversion_test::figures ideal $names] $expected $names 0.001
 } -result {}
 
-# The charge integral over the next stage's switching reads 1.6 % low by
-# Gear, 0.3 % low by the trapezoidal rule.
-test conversion-found-load "the next stage holds Cs + Cf of the sizing" -body {
-    deck_cases::misread [conversion_test::figures ideal load_capacitance_pf] 1.97192 load_capacitance_pf 0.04
+test conversion-found-load "the next stage holds the sizing's load, Cs + Cf of it on plates that keep the residue" -body {
+    set names {load_memory_pf load_direct_pf}
+    deck_cases::misread [conversion_test::figures ideal $names] {2.54192 0} $names 1e-4
 } -result {}
 
 test conversion-amplitude "a sine 2 mV larger than full scale voids the run" -body {
@@ -126,8 +126,16 @@ test conversion-reference "VREFP 3 mV high voids the run" -body {
     conversion_test::run ideal -substitute {{{common + vref / 2}} {{common + vref / 2 + 3m}}}
 } -returnCodes error -match glob -result {*reference_level_off*}
 
-test conversion-load "a next stage 12 % short of Cs + Cf voids the run" -body {
+test conversion-load "a next stage 16 % short of the sizing's load voids the run" -body {
     conversion_test::run load_small
+} -returnCodes error -match glob -result {*load_capacitance_off*}
+
+test conversion-load-inside "a next stage 14 % short of the sizing's load passes" -body {
+    deck_cases::misread [conversion_test::figures load_inside load_memory_pf] [expr {0.86 * 2.54192}] load_memory_pf 1e-4
+} -result {}
+
+test conversion-load-cleared "a next stage that forgets the previous residue voids the run" -body {
+    conversion_test::run load_cleared
 } -returnCodes error -match glob -result {*load_capacitance_off*}
 
 test conversion-bias "a stage that does not sink IBIAS voids the run" -body {

@@ -1,3 +1,3 @@
-* a next stage 12 % short of its capacitance
+* a next stage 16 % short of the sizing's load
 .include mdac_stand_in.spice
-.param stand_in_load = 0.88
+.param stand_in_load = 0.84

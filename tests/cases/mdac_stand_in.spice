@@ -7,6 +7,7 @@
 .param stand_in_bias_ohm = 100k
 .param stand_in_code_level = 1
 .param stand_in_load = 1
+.param stand_in_clear_ohm = 1e15
 
 .subckt mdac_stage VDD VSS INP INN OUTP OUTN FBP FBN VREFP VREFN VCM IBIAS CLK D1 D0
 
@@ -47,19 +48,36 @@ BD0 D0 VSS V = v(VDD) * {stand_in_code_level} * (abs(v(DECISION)) < 0.5)
 * SUPPLY AND BIAS
 ISUPPLY VDD VSS {stand_in_supply}
 RBIAS IBIAS VSS {stand_in_bias_ohm}
+CCMFB CMFB VSS 1p
 .ends mdac_stage
 
-* Samples while its own CLK is high, then floats and keeps that sample
+* Samples while its own CLK is high, then floats and keeps that sample. Its
+* top plates stay on VCM, because floating ones leave ngspice a singular
+* matrix under Gear. The wiring makes up the sizing's load per output, and
+* a case can clear the plates while CLK is low.
 .subckt stage_load INP INN VCM CLK VDD VSS
-SINP INP HELDP CLK VSS stand_in_load_switch
-SINN INN HELDN CLK VSS stand_in_load_switch
-CHELDP HELDP VCM {stand_in_load * (c_sample + c_feedback)}
-CHELDN HELDN VCM {stand_in_load * (c_sample + c_feedback)}
+SCSP INP BSP CLK VSS stand_in_load_switch
+SCFP INP BFP CLK VSS stand_in_load_switch
+SCSN INN BSN CLK VSS stand_in_load_switch
+SCFN INN BFN CLK VSS stand_in_load_switch
+RTOPP VCM SUMP 1
+RTOPN VCM SUMN 1
+CCSP BSP SUMP {stand_in_load * c_sample}
+CCFP BFP SUMP {stand_in_load * c_feedback}
+CCSN BSN SUMN {stand_in_load * c_sample}
+CCFN BFN SUMN {stand_in_load * c_feedback}
+CWIREP INP VSS {stand_in_load * (c_load - c_sample - c_feedback)}
+CWIREN INN VSS {stand_in_load * (c_load - c_sample - c_feedback)}
+SCLEARSP BSP SUMP VSS CLK stand_in_clear
+SCLEARFP BFP SUMP VSS CLK stand_in_clear
+SCLEARSN BSN SUMN VSS CLK stand_in_clear
+SCLEARFN BFN SUMN VSS CLK stand_in_clear
 .ends stage_load
 
 * SWITCHES
 * The load's 1 kohm keeps its charge step over many time points, so the
-* bench's charge integral stays within 0.5 % of C dV.
+* bench's charge integral stays within 2 % of C dV.
 .model stand_in_track sw vt=1.65 vh=0 ron=1 roff=1e15
 .model stand_in_output sw vt=-1.65 vh=0 ron=1 roff=1e15
 .model stand_in_load_switch sw vt=1.65 vh=0 ron=1k roff=1e15
+.model stand_in_clear sw vt=-1.65 vh=0 ron={stand_in_clear_ohm} roff=1e15
