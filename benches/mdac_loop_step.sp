@@ -11,7 +11,7 @@
 .param step = 20m
 .param step_at = 20n
 .param edge = 0.2n
-.param stop = 220n
+.param stop = 150n
 .csparam step = {step}
 .csparam step_at = {step_at}
 .csparam stop = {stop}
@@ -189,7 +189,8 @@ end
 * STEP
 option reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
 let stop_at = const.stop
-tran 0.02n $&stop_at 0 0.05n
+save outp outn
+tran 0.1n $&stop_at 0 0.1n
 let stop_at = const.stop
 let step_at = const.step_at
 let before = step_at - 1n

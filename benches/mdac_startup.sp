@@ -66,7 +66,8 @@ optran 1 10 10 0 10u 0
 let stop_at = const.ramp + (const.reads + 1)*const.period
 let next = const.ramp + const.period + const.edge/2
 stop when time > $&next
-tran 0.05n $&stop_at
+save outp outn vcm vdd
+tran 1n $&stop_at
 set run_plot = $curplot
 let reads = const.reads
 
