@@ -1,6 +1,7 @@
 * stage differential loop gain in the amplify phase, probes between FBP and OUTP and between FBN and OUTN
 
 .include sizing/stage.param
+.include build/stage/stage_load.spice
 
 .param supply = {vdd}
 .param common = 1.65

@@ -1,6 +1,7 @@
 * stage input-referred noise in the amplify phase, per-device contributions with the on-switches as 4kT Ron
 
 .include sizing/stage.param
+.include build/stage/stage_load.spice
 
 .param supply = {vdd}
 .param common = 1.65

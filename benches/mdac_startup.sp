@@ -1,6 +1,7 @@
 * stage start-up: VDD ramped from 0 with CLK running, clock cycles until the output common mode stays within 10 mV of VCM
 
 .include sizing/stage.param
+.include build/stage/stage_load.spice
 
 .param supply = {vdd}
 .param common = 1.65
@@ -9,7 +10,7 @@
 .param period = 100n
 .param edge = 0.2n
 .param ramp = 200n         $ ends on a rising CLK edge
-.param reads = 40          $ most clock cycles after the ramp
+.param reads = 33          $ most clock cycles after the ramp
 .param confirm = 3         $ reads in a row inside the window that end the run
 .param window = 10m
 .csparam supply = {supply}

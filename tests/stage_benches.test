@@ -9,15 +9,16 @@ namespace eval stage_test {
 }
 
 # DECK RUN
-# The supply that the sign-off tool fills in is set to 3.3 V, and the
-# sizing's parameters are read from the clone, because the noise bench runs
-# in its own folder. The whole output of the last run is kept, so that its
-# other figures can be read.
+# The supply that the sign-off tool fills in is set to 3.3 V, the sizing's
+# parameters are read from the clone, because the noise bench runs in its
+# own folder, and the stand-in's load replaces the built one. The whole
+# output of the last run is kept, so that its other figures can be read.
 proc stage_test::run {bench case figure count args} {
     variable root
     variable output
     set output {}
-    set substitutions [list {{vdd}} 3.3 sizing/stage.param [file join $root sizing stage.param]]
+    set substitutions [list {{vdd}} 3.3 sizing/stage.param [file join $root sizing stage.param] \
+        {.include build/stage/stage_load.spice} {}]
     if {[lindex $args 0] eq "-bench"} {
         lappend substitutions {*}[lindex $args 1]
         set args [lrange $args 2 end]
@@ -286,7 +287,7 @@ test stage-startup-long "the long form confirms over ten reads" -body {
     list $values [stage_test::figure reads_made]
 } -result {10 19}
 
-test stage-startup-slow "a common mode still outside after 40 reads voids the run" -body {
+test stage-startup-slow "a common mode still outside after 33 reads voids the run" -body {
     stage_test::run mdac_startup slow cycles 1
 } -returnCodes error -match glob -result {mdac_startup: ngspice error on slow: *common_mode_not_settled*}
 
