@@ -1,5 +1,5 @@
 * the exact case with the OTA's ROUTN line garbled
-.include mdac_stand_in.spice
+.include mdac_loop_stand_in.spice
 .include ota_stand_in_garbled.spice
 .param stage_c_feedback = {c_feedback} stage_c_sample = {c_sample} stage_c_parasitic = 0.3p stage_c_plate = 0.2p
 .param stage_r_flip = 1 stage_r_zero = 1 stage_switch_noisy = 0 stage_c_load = 1.5p stage_upper_sense = 1

@@ -1,5 +1,5 @@
 * Cf 1 % below the sizing and no plate capacitance, so the probe sees less than Cf
-.include mdac_stand_in.spice
+.include mdac_loop_stand_in.spice
 .include ota_stand_in.spice
 .param stage_c_feedback = {0.99*c_feedback} stage_c_sample = {c_sample} stage_c_parasitic = 0.3p stage_c_plate = 0
 .param stage_r_flip = 1 stage_r_zero = 1 stage_switch_noisy = 0 stage_c_load = 1.5p stage_upper_sense = 1
