@@ -56,8 +56,8 @@ test ota-row-elsewhere "a primitives row is not found in the mdac configuration"
 } -returnCodes error -result {0 [[spec]] rows named 'pair_offset' in mdac}
 
 test ota-row-no-configuration "an unknown configuration is an error" -body {
-    deck_cases::row ota_gain stage
-} -returnCodes error -match glob -result {no configuration file */signoff/stage.toml}
+    deck_cases::row ota_gain nosuch
+} -returnCodes error -match glob -result {no configuration file */signoff/nosuch.toml}
 
 # GAIN
 # The differential gain is gm / (1/Ro + 2 g), with g the bridge conductance
