@@ -151,6 +151,16 @@ class Pipeline:
         return self.back_end(residues, 1, seed) + self.weights[0] * np.asarray(decisions, dtype=np.int64)
 
 
+# CODES OF MEASURED SAMPLES
+# Each sample's first-stage decision and residue through the ideal back
+# end, against the ideal converter's code of the sample's input
+def code_errors(sizing, inputs, decisions, residues):
+    converter = Pipeline(sizing)
+    measured = converter.convert_samples(decisions, residues)
+    ideal = converter.convert(np.asarray(inputs, dtype=float))
+    return measured, ideal
+
+
 # INPUTS
 def sine_input(samples, cycles, amplitude_v, offset_v=0.0, phase=PHASE):
     angle = 2 * np.pi * cycles * np.arange(samples) / samples + phase
@@ -306,6 +316,15 @@ def conversion(options):
     print(f"ideal_sndr_db = {ideal['sndr_db']:.3f}")
 
 
+def codes(options):
+    table = rows(Path(options.table), TABLE_HEADER, "residue table")
+    measured, ideal = code_errors(stage_sizing.read(options.sizing), table[:, 0], table[:, 1].astype(int), table[:, 2])
+    for index, (value, expected) in enumerate(zip(measured.tolist(), ideal.tolist()), 1):
+        print(f"code_{index} = {value}")
+        print(f"ideal_code_{index} = {expected}")
+    print(f"code_error_lsb = {int(np.max(np.abs(measured - ideal)))}")
+
+
 def sine(options):
     converter = model(options)
     codes = converter.convert(sine_input(options.samples, options.cycles,
@@ -383,6 +402,10 @@ def arguments_parser():
     command.add_argument("--samples", type=int, help="refuse a record of any other length")
     command.add_argument("--amplitude", type=float, default=1.0, help="applied sine in units of Vref, for the ideal figure")
     command.set_defaults(run=conversion)
+
+    command = commands.add_parser("codes", help="measured first-stage samples through the ideal back end, code errors")
+    command.add_argument("table", help="residue table: input_v decision residue_v")
+    command.set_defaults(run=codes)
 
     command = commands.add_parser("sine", help="coherent sine through the model, FFT figures")
     command.add_argument("--samples", type=int, required=True)
