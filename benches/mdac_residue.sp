@@ -89,7 +89,7 @@ LSETTLE settle x1.cmfb 1e14
 * reltol 1e-4, trtol 7 and a 0.5 ns step. At the default reltol it reads
 * 0.14 mV off at the ramp end, and at trtol 30 a level 12.5 mV from a
 * threshold was decided wrongly.
-.options klu rshunt=1e12 reltol=3e-4 trtol=14 itl1=200 itl2=100 gminsteps=20 srcsteps=20
+.options klu rshunt=1e12 reltol=3e-4 trtol=14 itl1=500 itl2=100 gminsteps=20 srcsteps=20
 
 .control
 set num_threads=1
