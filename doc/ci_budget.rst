@@ -313,3 +313,26 @@ The library writes every finger as its own device, which LVS wants. ngspice then
 - With every part merged, the OTA loop testbench's operating point at ff_cold failed. Its Newton iterations left the tail mirror's reference node at -2.9 V, and a run with a larger iteration limit converged but its search did not find the held point. We read this as a second solution reached from another starting point, which we have not shown. The stage's own deck failed its first operating point in the same way.
 
 The change is not adopted. It waits on operating-point searches that start from node sets near the right solution, and the stage's benches are costed on the finger-by-finger netlist meanwhile.
+
+Stage benches and CI
+--------------------
+
+The stage schematic with its next-stage load holds 3,171 transistors, and every run of it begins with minutes of netlist set-up before its first time point (previous section). On the schematic, one corner of each stage testbench took the processor time below (``signoff sim`` runs of 2026-12-21 on a machine busy with other runs, from the run folders' file times).
+
+.. list-table:: One corner of each stage testbench on the schematic
+   :header-rows: 1
+
+   * - Testbench, form
+     - Corner
+     - Wall (s)
+   * - residue, short form (the levels of the budget and the over-range pair)
+     - tt
+     - 619
+   * - conversion, short form (17 samples, 8 cycles)
+     - tt
+     - 1098
+   * - loopgain
+     - ff_hot to ss_hot
+     - 134 to 1018
+
+Five corners of the five stage testbenches and the two faults on the short residue come to roughly 200 to 300 core-minutes, against the 66 core-minutes that the 120 of two cores for 60 minutes leave beside the present 54. The stage's testbenches and faults are therefore kept in signoff/stage.toml, which includes signoff/mdac.toml and is run by ``signoff sim`` and outside CI, and the stage rows stay on signoff/pending. They return to CI when a stage run costs a fraction of this, for which the merged fingers of the previous section and operating points that start near their solution are the first steps.
