@@ -2,7 +2,7 @@
 
 kiesel-tiles is a Magic Tcl library of matched layout primitives for the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__cap_mim_m3_1`. Each primitive is a Tcl proc that draws one cell in the open Magic session from a parameter dict and writes the cell's SPICE subcircuit from the same parameters, never from the drawing, so LVS compares two independent descriptions. Devices are drawn by the library's own finger rows on Magic's thick-oxide layers. No device generator of the PDK is placed.
 
-The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA, the clock generator, the decision logic and the comparator exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst, doc/comparator.rst).
+The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC for detector video on a space payload: a fully differential 1.5-bit flip-around MDAC with a folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic comparators. Every matched structure of the stage is placed by a primitive proc. Of the stage, only the OTA, the clock generator, the decision logic and the comparator exist, as schematics that meet their own rows at five corners (doc/ota.rst, doc/clock_and_decisions.rst, doc/comparator.rst). The stage itself exists as a schematic with its testbenches, which run outside CI; none of its rows is met in CI yet.
 
 ## Status
 
