@@ -237,7 +237,7 @@ At ff_hot the stage does not work in the residue testbench, and the cause is not
      - 63.2 to 66.0 dB
      -
 
-The conversion figures come from ``signoff sim signoff/mdac.toml conversion --schematic --corner tt`` and the loop gain from ``signoff sim signoff/mdac.toml loopgain --schematic`` at each corner; the loop gain gave no value at ss_hot.
+The conversion figures come from ``signoff sim signoff/mdac.toml conversion --schematic --corner tt`` and the loop gain from ``signoff sim signoff/mdac.toml loopgain --schematic``, which gave no value at ss_hot.
 
 Not met or not done
 -------------------
