@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 
@@ -16,3 +17,20 @@ def printed(result):
             name, value = line.split(" = ")
             values[name] = float(value)
     return values
+
+
+# A noise run folder copied from a case, each named file changed or removed
+def noise_folder(case, tmp_path, replaced):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    # the log is kept as run_log.txt, because the repository ignores *.log
+    for source, name in (("run_log.txt", "run.log"), ("operating_point.txt", "operating_point.txt"),
+                         ("noise_totals.txt", "noise_totals.txt")):
+        shutil.copy(case / source, folder / name)
+    for name, change in replaced.items():
+        path = folder / name
+        if change is None:
+            path.unlink()
+        else:
+            path.write_text(change(path.read_text()))
+    return folder

@@ -19,19 +19,7 @@ FLICKER_UV = 1e6 * 3e-5 / 2
 
 
 def run_folder(tmp_path, **replaced):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    # the log is kept as run_log.txt, because the repository ignores *.log
-    for source, name in (("run_log.txt", "run.log"), ("operating_point.txt", "operating_point.txt"),
-                         ("noise_totals.txt", "noise_totals.txt")):
-        shutil.copy(CASE / source, folder / name)
-    for name, change in replaced.items():
-        path = folder / name
-        if change is None:
-            path.unlink()
-        else:
-            path.write_text(change(path.read_text()))
-    return folder
+    return script_runs.noise_folder(CASE, tmp_path, replaced)
 
 
 # the message of a run on a changed folder, which must fail

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -22,19 +21,7 @@ SAMPLED = 2 * BOLTZMANN * 300.15 / 2e-12
 
 
 def run_folder(tmp_path, **replaced):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    # the log is kept as run_log.txt, because the repository ignores *.log
-    for source, name in (("run_log.txt", "run.log"), ("operating_point.txt", "operating_point.txt"),
-                         ("noise_totals.txt", "noise_totals.txt")):
-        shutil.copy(CASE / source, folder / name)
-    for name, change in replaced.items():
-        path = folder / name
-        if change is None:
-            path.unlink()
-        else:
-            path.write_text(change(path.read_text()))
-    return folder
+    return script_runs.noise_folder(CASE, tmp_path, replaced)
 
 
 def run(*arguments, environment=None):
