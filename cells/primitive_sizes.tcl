@@ -1,5 +1,5 @@
-# Three sizes of every primitive. Pair and mirror entries carry the rated
-# current that their testbench uses, the rest goes to the proc.
+# The signed-off sizes of every primitive. Pair and mirror entries carry the
+# rated current that their testbench uses, the rest goes to the proc.
 
 set primitive_sizes {
     guard_ring {
@@ -14,6 +14,7 @@ set primitive_sizes {
         cap_pair_small {unit 4 banks {{A 4 TOP BA} {B 4 TOP BB}}}
         cap_binary     {unit 8 banks {{C1 2 TOP B1} {C2 4 TOP B2} {C4 8 TOP B4} {C8 16 TOP B8}}}
         cap_stage      {unit 8 banks {{CSP 8 SUMP BSP} {CFP 8 SUMP BFP} {CSN 8 SUMN BSN} {CFN 8 SUMN BFN}}}
+        cap_pair_minimum {unit 2 banks {{A 4 TOP BA} {B 4 TOP BB}}}
     }
     current_mirror {
         mirror_n_fold  {type n w 10 l 2 ratios {1 1}   unit_fingers 20 reference_current 340e-6}
@@ -24,6 +25,7 @@ set primitive_sizes {
         mirror_p_three {type p w 2  l 2 ratios {1 1 1} unit_fingers 4  reference_current 10e-6}
         mirror_p_taps  {type p w 10 l 2 ratios {1 1}   unit_fingers 8  taps on reference_current 100e-6}
         mirror_n_sink  {type n w 10 l 2 ratios {1 1}   unit_fingers 8  reference none reference_current 100e-6}
+        mirror_n_long  {type n w 10 l 10 cascode_l 1 ratios {1 1} unit_fingers 4 reference_current 10e-6}
     }
     differential_pair {
         pair_n_w8   {type n w 2  l 1 fingers 4  pattern AABBBBAA tail_current 40e-6}
