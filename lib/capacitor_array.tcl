@@ -19,6 +19,7 @@ namespace eval kiesel {
         top_track_width 1600
         top_track_pitch 3200
         via4            1180
+        top_via_gap      100
         strap_clearance 2000
         bottom_strap     500
         bottom_strap_pitch 1000
@@ -327,10 +328,13 @@ proc kiesel::capacitor_array {parameters} {
             } else {
                 lassign [dict get $bank_of $bank] bank_name bank_count top_net bottom_net
                 draw_unit $x $y $unit 1
+                # Magic replaces a capm contact under a via4, so the via4 stands
+                # beside the contact, across the plate's right edge
                 lassign [dict get $top_y $top_net] low high
                 set track [expr {($low + $high) / 2}]
                 set half [expr {[capacitor_rule via4] / 2}]
-                paint via4 [expr {$middle - $half}] [expr {$track - $half}] [expr {$middle + $half}] [expr {$track + $half}]
+                set via_left [expr {$x + $unit - [capacitor_rule contact_inset] + [capacitor_rule top_via_gap]}]
+                paint via4 $via_left [expr {$track - $half}] [expr {$via_left + [capacitor_rule via4]}] [expr {$track + $half}]
             }
             lassign [dict get $track_y $bottom_net] low high
             set centre [expr {($low + $high) / 2}]

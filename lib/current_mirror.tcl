@@ -252,7 +252,8 @@ proc kiesel::current_mirror {parameters} {
             set right_edge [expr {max($right_edge, $strap)}]
             set x [expr {$strap + [mirror_rule well_gap]}]
         }
-        paint m2 0 $bias_low [expr {$x - [mirror_rule well_gap]}] [expr {$bias_low + $bus_width}]
+        set bias_end [expr {$x - [mirror_rule well_gap]}]
+        paint m2 0 $bias_low $bias_end [expr {$bias_low + $bus_width}]
         set top_of_all [expr {$bias_low + $bus_width + ($cascode_body eq "own" ? $clearance + $ring_width : 0)}]
     } elseif {$reference eq "diode"} {
         lappend joins [list REF_DRAIN {*}[lrange [dict get $buses REF] 1 2] 0 [expr {$row_end + $clearance + $ring_width + [mirror_rule strap_pitch]}]]
@@ -294,7 +295,9 @@ proc kiesel::current_mirror {parameters} {
     lassign [dict get $buses REF] layer low high
     port REF m2 [expr {$middle_x - 100}] $low [expr {$middle_x + 100}] $high
     if {$cascode eq "on"} {
-        port BIAS m2 [expr {$middle_x - 100}] $bias_low [expr {$middle_x + 100}] [expr {$bias_low + $bus_width}]
+        # the islands can end short of the bottom row's middle
+        set bias_x [expr {($bias_end / 2 / 5) * 5}]
+        port BIAS m2 [expr {$bias_x - 100}] $bias_low [expr {$bias_x + 100}] [expr {$bias_low + $bus_width}]
         foreach net $outputs {
             lassign [dict get $island_bus $net] low high island_x island_end
             set centre [expr {(($island_x + $island_end / 2) / 5) * 5}]
