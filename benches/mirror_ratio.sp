@@ -88,6 +88,14 @@ B8 bias8 0 V = v(ref8) + 0.4
 V81 outn o81 0
 V82 outn o82 0
 
+* MIRROR_N_LONG
+X9 ref9 bias9 o91 o92 0 mirror_n_long
+I9 vdd sense9 1e-05
+VR9 sense9 ref9 0
+B9 bias9 0 V = v(ref9) + 0.4
+V91 outn o91 0
+V92 outn o92 0
+
 .options itl1=100 itl2=50 gminsteps=10 srcsteps=10
 
 .control
@@ -159,6 +167,14 @@ end
 echo "reference_error_pct = $&worst"
 let read = i(vr8)[0]
 echo "cell mirror_n_sink reference 0.0001 A read $&read A"
+let error = 100 * (i(vr9) / 1e-05 - 1)
+let worst = vecmax(abs(error))
+if vecmax(error) < worst
+  let worst = -worst
+end
+echo "reference_error_pct = $&worst"
+let read = i(vr9)[0]
+echo "cell mirror_n_long reference 1e-05 A read $&read A"
 
 * WORST ERROR OF EACH OUTPUT, SIGN KEPT
 let error = 100 * (i(v11) / (1 * i(vr1)) - 1)
@@ -323,5 +339,23 @@ if abs(low) > abs(high)
 end
 echo "ratio_error_pct = $&worst"
 echo "cell mirror_n_sink output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v91) / (1 * i(vr9)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_n_long output OUT1 ratio 1 worst $&worst % from $&low % to $&high %"
+let error = 100 * (i(v92) / (1 * i(vr9)) - 1)
+let high = vecmax(error)
+let low = vecmin(error)
+let worst = high
+if abs(low) > abs(high)
+  let worst = low
+end
+echo "ratio_error_pct = $&worst"
+echo "cell mirror_n_long output OUT2 ratio 1 worst $&worst % from $&low % to $&high %"
 .endc
 .end

@@ -43,3 +43,8 @@ IOUT1 OUT1 VSS 100u
 IOUT2 OUT2 VSS 99.5u
 IOUT2B OUT2 VSS
 .ends mirror_n_sink
+.subckt mirror_n_long REF BIAS OUT1 OUT2 VSS
+RREF REF VSS 10k
+IOUT1 OUT1 VSS 10u
+IOUT2 OUT2 VSS 10u
+.ends mirror_n_long

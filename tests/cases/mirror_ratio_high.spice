@@ -45,3 +45,8 @@ BOUT2 VDD OUT2 I = 100e-6 * (1.0101 - 0.0121 * (2.2 - V(VDD,OUT2)) / 1.4)
 BOUT1 OUT1 VSS I = 100e-6 * (0.998 + 0.0121 * (V(OUT1,VSS) - 0.8) / 1.7)
 IOUT2 OUT2 VSS 100u
 .ends mirror_n_sink
+.subckt mirror_n_long REF BIAS OUT1 OUT2 VSS
+RREF REF VSS 10k
+IOUT1 OUT1 VSS 10u
+IOUT2 OUT2 VSS 10u
+.ends mirror_n_long

@@ -45,3 +45,8 @@ IOUT2 VDD OUT2 100u
 IOUT1 OUT1 VSS 100u
 BOUT2 OUT2 VSS I = 100e-6 * (0.9899 + 0.0121 * (V(OUT2,VSS) - 0.8) / 1.7)
 .ends mirror_n_sink
+.subckt mirror_n_long REF BIAS OUT1 OUT2 VSS
+RREF REF VSS 10k
+IOUT1 OUT1 VSS 10u
+IOUT2 OUT2 VSS 10u
+.ends mirror_n_long

@@ -38,3 +38,8 @@ RTAP2 VDD TAP2 1k
 IOUT1 VDD OUT1 100u
 IOUT2 VDD OUT2 100u
 .ends mirror_p_taps
+.subckt mirror_n_long REF BIAS OUT1 OUT2 VSS
+RREF REF VSS 10k
+IOUT1 OUT1 VSS 10u
+IOUT2 OUT2 VSS 10u
+.ends mirror_n_long

@@ -42,3 +42,8 @@ IOUT2 VDD OUT2 100u
 IOUT1 OUT1 VSS 100u
 IOUT2 OUT2 VSS 100u
 .ends mirror_n_sink
+.subckt mirror_n_long REF BIAS OUT1 OUT2 VSS
+RREF REF VSS 10k
+IOUT1 OUT1 VSS 10u
+IOUT2 OUT2 VSS 10u
+.ends mirror_n_long
