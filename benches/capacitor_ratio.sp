@@ -8,6 +8,9 @@
 
 
 * KIT UNITS
+XU2 tu2 bu2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+VU2T tu2 0 0
+VU2B bu2 0 0 ac 1
 XU4 tu4 bu4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 VU4T tu4 0 0
 VU4B bu4 0 0 ac 1
@@ -51,11 +54,20 @@ X34 0 t34 0 0 0 b34 0 cap_stage
 V34T t34 0 0
 V34B b34 0 0 ac 1
 
+* CAP_PAIR_MINIMUM
+X41 t41 b41 0 0 cap_pair_minimum
+V41T t41 0 0
+V41B b41 0 0 ac 1
+X42 t42 0 b42 0 cap_pair_minimum
+V42T t42 0 0
+V42B b42 0 0 ac 1
+
 .control
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 
 * BANK CAPACITANCE IN FF
+let unit2 = 1e15 * abs(imag(i(vu2t))) / omega
 let unit4 = 1e15 * abs(imag(i(vu4t))) / omega
 let unit8 = 1e15 * abs(imag(i(vu8t))) / omega
 let c11 = 1e15 * abs(imag(i(v11t))) / omega
@@ -68,6 +80,8 @@ let c31 = 1e15 * abs(imag(i(v31t))) / omega
 let c32 = 1e15 * abs(imag(i(v32t))) / omega
 let c33 = 1e15 * abs(imag(i(v33t))) / omega
 let c34 = 1e15 * abs(imag(i(v34t))) / omega
+let c41 = 1e15 * abs(imag(i(v41t))) / omega
+let c42 = 1e15 * abs(imag(i(v42t))) / omega
 
 * EACH BANK AGAINST THE FIRST, PER UNIT
 let e12 = 100 * ((c12 / 4) / (c11 / 4) - 1)
@@ -77,6 +91,7 @@ let e24 = 100 * ((c24 / 16) / (c21 / 2) - 1)
 let e32 = 100 * ((c32 / 8) / (c31 / 8) - 1)
 let e33 = 100 * ((c33 / 8) / (c31 / 8) - 1)
 let e34 = 100 * ((c34 / 8) / (c31 / 8) - 1)
+let e42 = 100 * ((c42 / 4) / (c41 / 4) - 1)
 
 * EACH BANK OVER ITS KIT UNITS
 let x11 = 100 * (c11 / (4 * unit4) - 1)
@@ -89,8 +104,10 @@ let x31 = 100 * (c31 / (8 * unit8) - 1)
 let x32 = 100 * (c32 / (8 * unit8) - 1)
 let x33 = 100 * (c33 / (8 * unit8) - 1)
 let x34 = 100 * (c34 / (8 * unit8) - 1)
+let x41 = 100 * (c41 / (4 * unit2) - 1)
+let x42 = 100 * (c42 / (4 * unit2) - 1)
 
-echo "kit unit 4 um $&unit4 fF, 8 um $&unit8 fF"
+echo "kit unit 2 um $&unit2 fF, 4 um $&unit4 fF, 8 um $&unit8 fF"
 echo "bank_excess_pct = $&x11"
 echo "bank_excess_pct = $&x12"
 echo "bank_excess_pct = $&x21"
@@ -101,6 +118,8 @@ echo "bank_excess_pct = $&x31"
 echo "bank_excess_pct = $&x32"
 echo "bank_excess_pct = $&x33"
 echo "bank_excess_pct = $&x34"
+echo "bank_excess_pct = $&x41"
+echo "bank_excess_pct = $&x42"
 echo "cell cap_pair_small bank A units 4 capacitance $&c11 fF"
 echo "ratio_error_pct = $&e12"
 echo "cell cap_pair_small bank B units 4 capacitance $&c12 fF"
@@ -118,5 +137,8 @@ echo "ratio_error_pct = $&e33"
 echo "cell cap_stage bank CSN units 8 capacitance $&c33 fF"
 echo "ratio_error_pct = $&e34"
 echo "cell cap_stage bank CFN units 8 capacitance $&c34 fF"
+echo "cell cap_pair_minimum bank A units 4 capacitance $&c41 fF"
+echo "ratio_error_pct = $&e42"
+echo "cell cap_pair_minimum bank B units 4 capacitance $&c42 fF"
 .endc
 .end

@@ -50,3 +50,13 @@ CNEGL BSN BFN 5p
 CSIDEL BFP BSN 5p
 CCROSSL BSP SUMN 2p
 .ends cap_stage
+.subckt cap_pair_minimum TOP BA BB VSS
+CA TOP BA 400f
+CB TOP BB 400f
+CTOP TOP VSS 30f
+CBA BA VSS 15f
+CBB BB VSS 15f
+CAB BA BB 2f
+CTOPL TOP VSS 20p
+CABL BA BB 5p
+.ends cap_pair_minimum

@@ -36,3 +36,11 @@ CPOS BSP BFP 5f
 CNEG BSN BFN 5f
 CCROSS BFP SUMN 1f
 .ends cap_stage
+.subckt cap_pair_minimum TOP BA BB VSS
+CA TOP BA 400f
+CB TOP BB 400f
+CTOP TOP VSS 30f
+CBA BA VSS 15f
+CBB BB VSS 15f
+CAB BA BB 2f
+.ends cap_pair_minimum
