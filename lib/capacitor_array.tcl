@@ -264,9 +264,16 @@ proc kiesel::capacitor_array {parameters} {
         set channel_high [expr {$y - $margin - [capacitor_rule channel_top]}]
 
         # bottom tracks of this row's channel
+        # Magic gives the top plates more coupling to the bank whose track
+        # runs first, 0.07 fF on a bank of four units, so every other row
+        # reverses the bank tracks. The dummy track stays last.
+        set row_tracks $tracks
+        if {$row % 2} {
+            set row_tracks [concat [lreverse [lrange $tracks 0 end-1]] [list $dummy]]
+        }
         set track_y {}
         set track_top $channel_high
-        foreach net $tracks {
+        foreach net $row_tracks {
             set track_bottom [expr {$track_top - [capacitor_rule track_width]}]
             dict set track_y $net [list $track_bottom $track_top]
             lassign [dict get $strap_x $net] x1 x2
