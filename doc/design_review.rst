@@ -117,6 +117,11 @@ Findings
      - not stated
      - The crossings now list ff at 3.6 V, at -40 C and 125 C, with the loop-gain bench (gain at the swing ends), the residue bench and the conversion bench.
      - The OTA's gain testbench on its schematic at ff, 3.6 V reads 78.77 dB (-40 C) and 75.80 dB (125 C) at the swing ends against the 72 dB of ``ota_gain`` (``signoff sim signoff/mdac.toml ota_gain --schematic --corner ff_cold --at vdd=3.6``, and ``ff_hot``, 2026-12-20), above its 78.28 dB and 74.23 dB at 3.3 V in the whole run of ``signoff run signoff/mdac.toml`` of the same day. The drain-to-well current of the 1.5 um cascode at the 1.1 V output is 0.30 % and 0.10 % of its current there (``ota_operating_point`` at the same points, Crossings, OTA gain at ff, 3.6 V). The stage's loop-gain, residue and conversion runs are not built yet and are held by ``plan:crossings:stage``, and the gain must be read again on the drawn OTA. Before the OTA existed, the mirror testbench on the three PMOS mirror primitives with the output walked to 2.5 V below VDD read at worst +0.42 % (mirror_p_three, ff_hot, ``signoff sim`` on a copy of the testbench with the wider walk, 2026-12-20, not committed).
+   * - L1
+     - Short cascodes left the BIAS label off its bus, and a via4 erased the top contact of 2 um units.
+     - major
+     - BIAS labelled on its bus, via4 beside the contact.
+     - lvs of mirror_n_long, cap_pair_minimum and the stage parts.
 
 Budgets that held
 -----------------

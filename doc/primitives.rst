@@ -1,7 +1,7 @@
 Primitive notes
 ===============
 
-Every primitive is a proc of the Tcl package ``kiesel`` under lib/. It takes a parameter dict, rejects an unknown key or a value out of range with an error that names the parameter, draws one cell in the open Magic session and writes the cell's subcircuit from its parameters. Lengths are given in um on the 5 nm grid. The three sizes of each primitive are listed in cells/primitive_sizes.tcl and built by ``make layouts``.
+Every primitive is a proc of the Tcl package ``kiesel`` under lib/. It takes a parameter dict, rejects an unknown key or a value out of range with an error that names the parameter, draws one cell in the open Magic session and writes the cell's subcircuit from its parameters. Lengths are given in um on the 5 nm grid. The signed-off sizes of each primitive are listed in cells/primitive_sizes.tcl, the parts of the stage's cells in cells/stage_parts.tcl, and ``make layouts`` builds both. signoff/primitives.toml runs drc, lvs and extraction on every one of them.
 
 Devices are drawn as finger rows on Magic's thick-oxide layers (mvndiff, mvpdiff, mvpsd, mvnsd). Gates run vertically over one diffusion, and source and drain strips alternate between them. Each strip carries a contact row, li and a metal 1 strap over its whole width, and each gate has one poly contact above the row with a metal 1 stub up to its bus. Buses run on metal 2. The stubs of one row all end at the same height, so both devices of a pair see the same stub length whichever bus they reach.
 
@@ -771,9 +771,9 @@ We checked switch_nmos_w20 at tt and 1.15 V by hand with Ron = 1/(mu Cox W/L (VG
 capacitor_array
 ---------------
 
-A common-centroid array of unit sky130_fd_pr__cap_mim_m3_1 capacitors with one full ring of dummy units. Banks are given by name, unit count, top-plate net and bottom-plate net, so one call draws the stage's four banks, with the top plates of each side on one net. Every unit is a square MIM plate (capm) on a metal 3 bottom plate 0.2 um larger each way, with its top plate contacted to metal 4 over the whole plate. Dummy units are drawn the same way, and both of their plates are tied to the dummy net through a via3 in their tab, so no plate floats.
+A common-centroid array of unit sky130_fd_pr__cap_mim_m3_1 capacitors with one full ring of dummy units. Banks are given by name, unit count, top-plate net and bottom-plate net, so one call draws the stage's four banks, with the top plates of each side on one net. Every unit is a square MIM plate (capm) on a metal 3 bottom plate 0.2 um larger each way, with its top plate contacted to metal 4 by one contact 0.6 um inside the plate's edges. Dummy units are drawn the same way, and both of their plates are tied to the dummy net through a via3 in their tab, so no plate floats.
 
-Below every row runs a channel with one metal 1 track per bottom net (the dummy net's track last). Every unit has a metal 3 tab that crosses the whole channel and drops to its own track through via2 and via1. All tabs therefore have the same length and the same crossings, whichever track they reach. A metal 2 sheet on the dummy net covers the channel, with one opening for the via stack of each unit, so the top plates do not see the bank tracks. Without it the extracted ratio of a two-unit bank of 5 um units was about 1 % off, because a full-length track adds the same fringe to a bank of two units as to a bank of sixteen. Top plates reach metal 5 tracks, one per top net, laid over their row through via4, so a top net never crosses a bottom track. The tracks end on straps outside the array: metal 2 for the bottom nets on the left, metal 4 for the top nets on the right. The ports are labelled on the straps.
+Below every row runs a channel with one metal 1 track per bottom net (the dummy net's track last). Every unit has a metal 3 tab that crosses the whole channel and drops to its own track through via2 and via1. All tabs therefore have the same length and the same crossings, whichever track they reach. A metal 2 sheet on the dummy net covers the channel, with one opening for the via stack of each unit, so the top plates do not see the bank tracks. Without it the extracted ratio of a two-unit bank of 5 um units was about 1 % off, because a full-length track adds the same fringe to a bank of two units as to a bank of sixteen. The bank tracks run in reverse order under every other row, because Magic gives the top plates about 0.07 fF more coupling to the bank whose track runs first in a channel, whatever the track's position. On a pair of four 2 um units that alone made 0.17 % of ratio error. Top plates reach metal 5 tracks, one per top net, laid over their row, so a top net never crosses a bottom track. Each unit's via4 stands beside its top-plate contact, across the plate's right edge, because Magic replaces a MiM contact that lies under a via4. Below a unit of about 3 um the contact would vanish under a via4 at the plate's centre. The tracks end on straps outside the array: metal 2 for the bottom nets on the left, metal 4 for the top nets on the right. The ports are labelled on the straps.
 
 Placement
 ~~~~~~~~~
@@ -819,7 +819,7 @@ Ratio
 
 benches/capacitor_ratio.sp drives the bottom net of one bank with 1 V AC at 1 MHz while every other net of the array sits at AC ground, and takes the capacitance between the bank's own plates from the current into its top net, so every coupling between those two nets is included. Each bank after the first is compared with the first bank per unit (the row capacitor_ratio). The figure is the same at the five corners to the printed digit, because the locked corners leave the capacitors typical.
 
-.. list-table:: Whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20, limit +/-0.1 %
+.. list-table:: Whole run of ``signoff run signoff/primitives.toml`` on 2026-12-21, limit +/-0.1 %
    :header-rows: 1
 
    * - Cell
@@ -831,23 +831,29 @@ benches/capacitor_ratio.sp drives the bottom net of one bank with 1 V AC at 1 MH
    * - cap_pair_small
      - 4
      - A 4, B 4
-     - 144.84, 144.79
-     - B -0.036
+     - 144.99, 144.99
+     - B +0.002
      - 1692
    * - cap_binary
      - 8
      - C1 2, C2 4, C4 8, C8 16
-     - 277.86, 555.51, 1110.99, 2221.88
-     - C2 -0.038, C4 -0.039, C8 -0.044
+     - 277.92, 555.70, 1111.35, 2222.63
+     - C2 -0.025, C4 -0.029, C8 -0.032
      - 10397
    * - cap_stage
      - 8
      - CSP 8, CFP 8, CSN 8, CFN 8
-     - 1110.88, 1110.81, 1110.87, 1110.87
-     - CFP -0.007, CSN -0.001, CFN -0.001
+     - 1111.19, 1111.16, 1111.22, 1111.30
+     - CFP -0.003, CSN +0.002, CFN +0.009
      - 10589
+   * - cap_pair_minimum
+     - 2
+     - A 4, B 4
+     - 39.635, 39.637
+     - B +0.007
+     - 970
 
-We compared the simulated bank capacitance once with a hand calculation. The kit's model gives C = 2.0 fF/um2 x (w + 0.15 um)(l + 0.15 um) per unit at the typical corner, which is the area term plus a perimeter term. For CSP of cap_stage that is 8 x 2.0 x 8.15 x 8.15 = 1062.76 fF (1024.0 fF of area and 38.76 fF of perimeter). The extracted netlist adds 48.12 fF between BSP and SUMP, which gives 1110.88 fF, equal to the simulated 1110.88 fF. For bank A of cap_pair_small the same sum is 4 x 2.0 x 4.15 x 4.15 + 7.06 = 144.84 fF, against 144.842 fF simulated.
+We compared the simulated bank capacitance once with a hand calculation. The kit's model gives C = 2.0 fF/um2 x (w + 0.15 um)(l + 0.15 um) per unit at the typical corner, which is the area term plus a perimeter term. For CSP of cap_stage that is 8 x 2.0 x 8.15 x 8.15 = 1062.76 fF (1024.0 fF of area and 38.76 fF of perimeter). The extracted netlist adds 48.43 fF between BSP and SUMP, which gives 1111.19 fF, equal to the simulated 1111.19 fF. For bank A of cap_pair_small the same sum is 4 x 2.0 x 4.15 x 4.15 + 7.21 = 144.99 fF, against 144.988 fF simulated, and for bank A of cap_pair_minimum 4 x 2.0 x 2.15 x 2.15 + 2.65 = 39.63 fF, against 39.635 fF simulated (whole run of 2026-12-21).
 
 differential_route
 ------------------
@@ -1011,7 +1017,7 @@ current_mirror
 
 A current mirror of thick-oxide devices with one reference and up to eight outputs at whole ratios. The reference device can be left out, and the middle node of each cascoded output can be brought out as a port (both below). The bottom devices share one finger row with their gates on REF. Their fingers come in pairs around a drain strip, so neighbouring devices share a source strip on the rail, and the pairs are ordered either about the row's centre (centroid, one half mirrored onto the other) or round-robin (interdigitated). One dummy finger at each end has its gate on REF and both strips on the rail, so it is shorted.
 
-With the cascode on, each device's cascode sits on a diffusion island of its own above the bottom row, with the gates on BIAS and one dummy finger at each end. The cascode's source net (MIDk) is joined to the bottom row's drain bus of the same device by a metal 3 strap in the gap after the island, and REF's cascode drain is joined to the REF gate bus the same way. The bottom devices' gates on REF and the cascode drain of the reference on REF make a low-voltage cascode, biased from BIAS. Without the cascode, REF's drain strips have their own bus, strapped to the gate bus.
+With the cascode on, each device's cascode sits on a diffusion island of its own above the bottom row, with the gates on BIAS and one dummy finger at each end. A metal 2 bus along the tops of the islands joins every cascode gate, and the BIAS port is labelled at the middle of that bus. With cascodes much shorter than the bottom devices the islands end well short of the bottom row's middle. The cascode's source net (MIDk) is joined to the bottom row's drain bus of the same device by a metal 3 strap in the gap after the island, and REF's cascode drain is joined to the REF gate bus the same way. The bottom devices' gates on REF and the cascode drain of the reference on REF make a low-voltage cascode, biased from BIAS. Without the cascode, REF's drain strips have their own bus, strapped to the gate bus.
 
 Every PMOS cascode sits by default in an n-well of its own with an n-tap ring tied to its source (cascode_body own), because at the ff corners pfet_g5v0d10v5 draws a current from drain to n-well that bypasses a cascode whose well is on VDD (finding O1 of the design review). The bottom row then has its own ring on the rail. With cascode_body common, and for NMOS, one ring on the rail surrounds the whole mirror.
 
@@ -1035,7 +1041,7 @@ With reference none, neither the reference device nor its cascode is drawn, and 
      - metal 2
      - reference current in, gate of the bottom devices. With reference none, the gate bus alone, driven from outside
    * - BIAS
-     - metal 2
+     - metal 2, at the middle of the bus over the islands
      - cascode gate bias (cascoded mirrors only)
    * - OUT1 to OUTn
      - metal 2
@@ -1120,7 +1126,7 @@ benches/mirror_ratio.sp feeds REF from an ideal current source at the cell's ref
 
 mirror_n_sink has no reference device, so the testbench feeds its REF from two kit devices of the unit's size (m = 8 of 10/2 um): a bottom device with its gate on REF, and a cascode on BIAS whose drain is REF. This is the drawn reference of the other cells built from kit devices, and signoff notes the two as kit devices in no layout. The current into REF is read through its own 0 V source and held by the mirror_reference row like the others, and the outputs are taken against it times their ratio. A lone diode-connected device does not serve, because its drain sits at VGS (0.91 V to 1.08 V) while the bottom row's drains sit at 0.29 V. On the schematic netlist of mirror_n_sink it reads the outputs 3.18 % to 4.81 % low over the five corners (-3.69 % at tt). This comes from a scratch deck with the testbench's mirror_n_sink lines, the kit cascode left out and REF on the kit device's drain, run with ``ngspice -b`` on 2026-12-20.
 
-.. list-table:: Worst ratio error in %, every output alike, limit +/-1 %, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20
+.. list-table:: Worst ratio error in %, every output alike, limit +/-1 %, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-21
    :header-rows: 1
 
    * - Cell
@@ -1231,8 +1237,20 @@ mirror_n_sink has no reference device, so the testbench feeds its REF from two k
      - 0.082
      - 0.023
      - 0.087
+   * - mirror_n_long
+     - NMOS, cascode_l 1 um
+     - 10 x 10
+     - 1:1:1
+     - 4
+     - 10
+     - 5393.2
+     - 0.021
+     - 0.016
+     - 0.033
+     - 0.016
+     - 0.031
 
-mirror_p_taps is sized like a folding source of the OTA and mirror_n_sink like its NMOS sinks. mirror_p_taps is mirror_p_fold with taps on, and it reads the same figures and area, because its taps are left open and the strap extensions end at the top of the island wells.
+mirror_p_taps is sized like a folding source of the OTA and mirror_n_sink like its NMOS sinks. mirror_n_long stands at an edge of the range, with cascodes a tenth of the bottom devices' length, like the OTA's bias stacks. mirror_p_taps is mirror_p_fold with taps on, and it reads the same figures and area, because its taps are left open and the strap extensions end at the top of the island wells.
 
 The ff_cold and ff_hot columns of the PMOS cells are the test of finding O1. We also drew a copy of mirror_p_small with cascode_body common (all cascodes and the bottom row in one n-well on VDD) and ran the same testbench on it at three corners with ``signoff sim`` on 2026-12-20, outside the configuration. It read +0.54 % at ff_hot, -0.15 % at ff_cold and -0.30 % at tt, against -0.31 %, -0.08 % and -0.14 % with own wells. The ff_hot error grows and changes sign with the well on VDD, as O1 describes, but in this testbench it stays far below the +6.2 % that the review reports for a 1:1 mirror at ff_hot, so we have not reproduced that figure.
 
@@ -1457,7 +1475,7 @@ ngspice drops a capacitor or resistor line that it can't read with only a warnin
 - Every testbench of signoff/primitives.toml has ``benches/dropped_lines.py`` as its post script. It reads the run's log and exits non-zero when ngspice reports a line that it dropped or set to zero (an invalid instance line, a source with no value, an illegal continuation line, an unreadable instance name or a repeated subcircuit), which voids the run. signoff already voids a run on the first of these warnings, but not on a source with no value, and the tests run the testbenches outside signoff.
 - Every testbench also measures what it expects to find and prints it as a figure held by an own row of the configuration.
 
-.. list-table:: Own rows, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-20
+.. list-table:: Own rows, whole run of ``signoff run signoff/primitives.toml`` on 2026-12-21
    :header-rows: 1
 
    * - Row
@@ -1474,7 +1492,7 @@ ngspice drops a capacitor or resistor line that it can't read with only a warnin
      - ``capacitors.bank_excess_pct``, each bank over its unit count times one kit unit of the same size, measured in the same run
      - 0 % to 10 %
      - a lost unit or coupling line, because wiring can only add to a bank
-     - 4.52 %, 5.13 %
+     - 4.55 %, 7.19 %
    * - mirror_reference
      - ``mirror.reference_error_pct``, current into REF against the rated reference
      - -0.1 % to 0.1 %
@@ -1491,7 +1509,7 @@ ngspice drops a capacitor or resistor line that it can't read with only a warnin
      - a lost sampling capacitor or OUT net. The stand-in case with an ideal switch and 50 fF of junction reads 1.05 pF, the charge over the capacitance
      - 1.190 pF, 1.243 pF
 
-The kit units of capacitor_bank are two cap_mim_m3_1 devices of 4 um and 8 um in the testbench itself, which signoff notes as kit devices that are in no layout. The mirror testbench holds two more, the unit device and its cascode that feed the REF of mirror_n_sink, which has no reference of its own (see current_mirror). With the kit's C = Ca (w + dw)(l + dw) and no mismatch, 8 units of 8 um hold 8 x 2.0 x 8.15^2 = 1062.76 fF, and CFP of cap_stage holds 1110.81 fF in the same run, 4.52 % more, as printed. The route bounds use Magic's coefficients for a 0.5 um wire with neighbours 0.5 um away on both sides over its plane: 191.93 aF/um without fringe and 326.03 aF/um with it on metal 2, 207.54 aF/um and 347.24 aF/um on metal 3. route_short keeps 0.622 of the fringe, the 62 % of the hand check above.
+The kit units of capacitor_bank are three cap_mim_m3_1 devices of 2 um, 4 um and 8 um in the testbench itself, which signoff notes as kit devices that are in no layout. The mirror testbench holds two more, the unit device and its cascode that feed the REF of mirror_n_sink, which has no reference of its own (see current_mirror). With the kit's C = Ca (w + dw)(l + dw) and no mismatch, 8 units of 8 um hold 8 x 2.0 x 8.15^2 = 1062.76 fF, and CFP of cap_stage holds 1111.16 fF in the same run, 4.55 % more, as printed. The route bounds use Magic's coefficients for a 0.5 um wire with neighbours 0.5 um away on both sides over its plane: 191.93 aF/um without fringe and 326.03 aF/um with it on metal 2, 207.54 aF/um and 347.24 aF/um on metal 3. route_short keeps 0.622 of the fringe, the 62 % of the hand check above.
 
 The tests run each testbench on stand-in netlists in tests/cases with the same post script. The three garbled cases that used to be listed misses (a capacitor and a route line without a node or value, and a mirror output source without a value) now fail their testbench. Without the post script the garbled capacitor case still fails capacitor_bank (C4 reads -0.05 %), but the garbled route and mirror cases do not fail any figure, because the lines they lose are smaller than any bound we can hold. The tests also hold a case just past each own row, a reference or tail source without a value, and a sampling capacitor without a value. The pedestal attempts script (see Pedestal) runs the same testbench text and reads the same held capacitance.
 

@@ -324,6 +324,37 @@ test pair-minimum-ring-width-and-pitch-drc-clean "ring_width 0.41, ring_pitch 0.
     library_test::drc_errors library_pair_narrow_ring
 } -result 0
 
+# SIGN-OFF COVERAGE
+# Every size and stage part that make layouts draws must be in the
+# primitives sign-off, so that drc and lvs judge it
+proc library_test::signed_off_cells {} {
+    set channel [open [file join $::env(KIESEL_ROOT) signoff primitives.toml]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\[library\]\s*cells = \[([^\]]*)\]} $text -> list]} {
+        error "signoff/primitives.toml: no cells list under \[library\]"
+    }
+    return [lsort [regexp -all -inline {[a-z0-9_]+(?=")} $list]]
+}
+
+proc library_test::drawn_cells {} {
+    set root $::env(KIESEL_ROOT)
+    source [file join $root cells primitive_sizes.tcl]
+    source [file join $root cells stage_parts.tcl]
+    set names {}
+    foreach {kind cells} [concat $primitive_sizes $stage_parts] {
+        lappend names {*}[dict keys $cells]
+    }
+    return [lsort $names]
+}
+
+test signoff-covers-drawn-cells "the primitives sign-off lists every drawn size and stage part" -body {
+    set signed [library_test::signed_off_cells]
+    set drawn [library_test::drawn_cells]
+    list [lmap cell $drawn {expr {$cell in $signed ? [continue] : $cell}}] \
+        [lmap cell $signed {expr {$cell in $drawn ? [continue] : $cell}}] [llength $drawn]
+} -result {{} {} 67}
+
 drc style $library_test::drc_style
 namespace delete library_test
 cleanupTests

@@ -10,11 +10,12 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 |---|---|---|
 | `guard_ring` | ring_p_small, ring_p_medium, ring_p_large, ring_n_small, ring_n_medium, ring_n_large | drawn, DRC and extraction in signoff; LVS is open on a tool row (below) |
 | `differential_pair` | pair_n_w8, pair_n_w40, pair_n_w200, pair_p_w8, pair_p_w40, pair_p_w200 | DRC, LVS, extraction and the pair_offset row in signoff |
-| `capacitor_array` | cap_pair_small, cap_binary, cap_stage | DRC, LVS, extraction and the capacitor_ratio row in signoff |
-| `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three, mirror_p_taps, mirror_n_sink | DRC, LVS, extraction and the mirror_ratio row in signoff |
+| `capacitor_array` | cap_pair_small, cap_binary, cap_stage, cap_pair_minimum | DRC, LVS, extraction and the capacitor_ratio row in signoff |
+| `current_mirror` | mirror_n_fold, mirror_n_small, mirror_n_three, mirror_p_fold, mirror_p_small, mirror_p_three, mirror_p_taps, mirror_n_sink, mirror_n_long | DRC, LVS, extraction and the mirror_ratio row in signoff |
 | `differential_route` | route_short, route_long, route_m3 | DRC, LVS, extraction and the route_imbalance row in signoff |
 | `sampling_switch` | switch_* | see doc/primitives.rst |
 | logic family | inverter_x1, inverter_x2, inverter_x4, nand2_x1, nand2_x2, nand2_x4, nor2_x1, nor2_x2, nor2_x4, sr_latch_x1, sr_latch_x2, sr_latch_x4 | DRC, LVS, extraction and the logic_function row in signoff |
+| stage parts | the 24 parts of cells/stage_parts.tcl, drawn by the primitives above | DRC, LVS and extraction in signoff/primitives.toml |
 
 | Stage cell | Source | State |
 |---|---|---|
