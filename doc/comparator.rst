@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The stage decides where its input lies against +Vref/4 and -Vref/4 with two instances of one cell, ``comparator`` (schematics/comparator.spice). Each is a dynamic latch behind a capacitive threshold network, so the threshold is set by a ratio of matched capacitors and not by the devices. The upper comparator takes VREFN on its positive side and VREFP on its negative side, and the lower one the reverse. The cell holds only parts that the primitives draw (cells/stage_parts.tcl) and cells of the logic family, and ``make layouts`` puts their subcircuits in front of it in build/stage/comparator.spice. It is not drawn yet. Its five rows are held on the schematic (items ROW/schematic).
+The stage decides where its input lies against +Vref/4 and -Vref/4 with two instances of one cell, ``comparator`` (schematics/comparator.spice). Each is a dynamic latch behind a capacitive threshold network, so the threshold is set by a ratio of matched capacitors and not by the devices. The upper comparator takes VREFN on its positive side and VREFP on its negative side, and the lower one the reverse. The cell holds only parts that the primitives draw (cells/stage_parts.tcl) and cells of the logic family, and ``make layouts`` puts their subcircuits in front of it in build/stage/comparator.spice. Every part is drawn and matches its subcircuit in lvs, but the cell itself is not drawn. Its five rows are met on the schematic only (items ROW/schematic). Built from its drawn parts, the comparator fails the threshold and offset rows: without mismatch both trip points lie below their thresholds, so the upper threshold row fails at tt, ss_hot and ff_hot and the lower one at ss_hot and ff_hot, and the worst error plus 3 sigma of both offset rows lies above 50 mV. The cause lies in the drawn comparator_pair, whose lower buses run in the order S, DA, DB. Its extracted DA has 2.71 fF to S against 1.43 fF for DB (whole run of ``signoff run signoff/primitives.toml``, 2026-12-21), and the double-tail first stage, whose drains discharge into small loads, turns that imbalance into a large offset.
 
 Design
 ------
@@ -347,7 +347,7 @@ One run of the offset testbench takes 38 s of one core at tt on an idle machine,
 Not met or not done
 -------------------
 
-- The cell is not drawn. Its five rows are met on the schematic only, and the drawn network and wiring will add capacitance to the gates and plates.
+- The cell is not drawn. Its five rows are met on the schematic only. With its drawn parts it fails the threshold and offset rows (see the top of these notes).
 - The latch is a double-tail latch, not the StrongARM that the issue names, because ``differential_pair`` can't place the StrongARM's NMOS cross-coupled pair (see Latch).
 - Each side's threshold network is its own common-centroid array, not one array for both sides, because ``capacitor_array`` places at most one bank of odd count (see Threshold network).
 - The sampling sequence differs from the interface's description (see Threshold network). The ports are unchanged, and P2 and P2B are unused inside the cell.

@@ -155,7 +155,7 @@ The sequence follows the clock generator's edges (Clock phases and decision logi
      - 4.30 to 6.82
    * - decision applied (PLUS or MINUS)
      - at most 9.675
-   * - residue read, the next stage samples
+   * - residue read
      - 50
    * - CLK rises: P2 falls
      - 0.52 to 0.81
@@ -164,7 +164,7 @@ The sequence follows the clock generator's edges (Clock phases and decision logi
    * - P1 rises, input switches close
      - 3.82 to 5.97
 
-The OTA therefore settles for at least 40.3 ns after the decision is applied, the time that the sizing takes (Stage sizing, Derived values).
+On the schematics the OTA therefore settles for at least 40.3 ns after the decision is applied, the time that the sizing takes (Stage sizing, Derived values). That holds for the schematics only, because the drawn logic parts lengthen CLK to P2. The next stage runs on its own phases from the inverted clock and samples only after our P2 has fallen and the flip switches have opened, so the value that it holds is not the 50 ns residue.
 
 Results on the schematic
 ------------------------
@@ -244,6 +244,7 @@ Not met or not done
 
 - No stage row is judged in CI. The stage's testbenches cost more than the CI budget holds (CI time).
 - The residue at ff_hot is broken and its cause is not known. The sample after an over-range input misses the 2 mV row at ss_hot (2.834 mV).
-- Noise and start-up have not been read on the stage. The conversion testbench was run at tt only, and the loop gain at four corners.
+- The start-up row fails on the schematic at tt. After a supply ramp with no initial condition and CLK running, the output common mode does not stay within 10 mV of VCM up to the end of the run, and at the end of P2, where the testbench reads it, it settles above VCM by more than 10 mV.
+- Noise has not been read on the stage. The conversion testbench was run at tt only, and the loop gain at four corners.
 - The two faults are written but have not been run to a catch.
 - The comparison of the residue with a hand calculation in each decision region, the stage's measured Cs/Cf, gain and offset, the 40-sample residue run and the plots of the residue and the spectrum are not done.

@@ -22,7 +22,7 @@ The library is proved on the front-end stage of a 10-bit, 10 MS/s pipeline ADC f
 | `ota` | schematics/ota.spice, parts in cells/stage_parts.tcl | its six own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 | `clock_phases` | schematics/clock_phases.spice, cells of the logic family | its three own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
 | `decision_logic` | schematics/decision_logic.spice, cells of the logic family | its two own rows met on the schematic at five corners in signoff/mdac.toml; not drawn yet |
-| `comparator` | schematics/comparator.spice, parts in cells/stage_parts.tcl and cells of the logic family | its four locked rows and its own ready order row met on the schematic in signoff/mdac.toml, and checks/comparator_offset.py in CI; not drawn yet |
+| `comparator` | schematics/comparator.spice, parts in cells/stage_parts.tcl and cells of the logic family | its four locked rows and its own ready order row met on the schematic only, in signoff/mdac.toml, and checks/comparator_offset.py in CI; its parts are drawn and match their subcircuits, but built from them it fails the threshold and offset rows; the cell is not drawn |
 | `mdac_stage` | schematics/mdac_stage.spice and its next stage's load schematics/stage_load.spice, from the cells above and parts in cells/stage_parts.tcl | its testbenches (residue, conversion, loop gain, noise, start-up) and its two faults are in signoff/stage.toml, which CI does not run because one corner of one testbench costs 2 to 18 minutes of one core (doc/ci_budget.rst); the stage rows stay on signoff/pending; not drawn yet |
 
 Every testbench also checks its own input. A post script fails the run when ngspice drops a netlist line or sets a source to zero, and each testbench measures what it expects to find (the tail current through a pair's loads, each capacitor bank against its kit units, each mirror's reference current, each route leg against its hand bounds, each switch's held capacitance, each logic output's load), held by own rows of the configuration (doc/primitives.rst, Testbench self-checks).
