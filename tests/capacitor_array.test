@@ -247,6 +247,45 @@ test array-small-plates "top and bottom plate of every unit" -body {
     lsort -stride 2 -index 0 $plates
 } -result {{TOP BA} 2 {TOP BB} 2 {VSS VSS} 16}
 
+# EXTRACTED PLATES
+# Magic replaces a MiM contact under a via4, so a 2 um unit must keep its
+# contact beside the via for its top plate to reach the top net
+proc array_test::extracted_plates {name} {
+    variable folder
+    set scratch [file join $folder extract]
+    file mkdir $scratch
+    set netlist [file join $scratch $name.spice]
+    file delete -force $netlist [file join $scratch $name.ext]
+    load array_test_scratch -silent
+    catch {cellname delete $name}
+    gds read [file join $folder gds $name.gds]
+    if {[cellname list exists $name] ne $name} {
+        error "[file join $folder gds $name.gds] holds no cell $name"
+    }
+    load $name -silent
+    extract path $scratch
+    try {
+        extract all
+    } finally {
+        extract path none
+    }
+    ext2spice lvs
+    ext2spice -p $scratch -o $netlist
+    set channel [open $netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+    set plates {}
+    foreach line [lsearch -all -inline -glob $lines X*] {
+        set nets [lmap net [lrange $line 1 2] {expr {[string match *#* $net] ? "?" : $net}}]
+        dict incr plates $nets
+    }
+    return [lsort -stride 2 -index 0 $plates]
+}
+
+test array-small-extracted-plates "every unit's plates extract on their own nets" -body {
+    array_test::extracted_plates cap_array_small
+} -result {{TOP BA} 2 {TOP BB} 2 {VSS VSS} 16}
+
 # Units are written row by row across the ring, so line k must match
 # position k of the returned grid with the ring around it.
 test array-small-device-order "ring and spares are dummies, banks where placed" -body {

@@ -453,6 +453,23 @@ test mirror-extract-sink "a mirror without a reference extracts with REF on the 
     {? VSS REF VSS 12} {VSS VSS REF VSS 2}
     {? OUT1 BIAS VSS 4} {? OUT2 BIAS VSS 8} {? ? BIAS VSS 4}}]]
 
+# Cascodes a fortieth of the bottom devices' length end their islands, and
+# the BIAS bus, far short of the bottom row's middle. Every cascode gate
+# must still extract on BIAS.
+foreach {name type body} {
+    mirror_test_n_short_cascodes n common
+    mirror_test_p_short_cascodes p own
+} {
+    test $name-extract "$type mirror, l 20 over cascode_l 0.5, every gate on a port" -body {
+        kiesel::current_mirror [mirror_test::parameters name $name type $type w 2 l 20 cascode_l 0.5 \
+            ratios {1 1} unit_fingers 4 cascode_body $body]
+        lassign [mirror_test::extracted $name] ports unlabelled tally
+        set floating [lmap entry $tally {expr {[lindex $entry 2] eq "?" ? $entry : [continue]}}]
+        set bias [lmap entry $tally {expr {[lindex $entry 2] eq "BIAS" ? [lindex $entry end] : [continue]}}]
+        list $ports $floating [tcl::mathop::+ {*}$bias]
+    } -result [list [lsort [list BIAS OUT1 OUT2 REF [dict get {n VSS p VDD} $type]]] {} 18]
+}
+
 # The extraction must see a short. Metal 3 across the top edge joins the
 # two taps.
 test mirror-extract-sees-short "taps joined on metal 3 extract as one net" -body {
