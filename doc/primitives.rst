@@ -773,7 +773,7 @@ capacitor_array
 
 A common-centroid array of unit sky130_fd_pr__cap_mim_m3_1 capacitors with one full ring of dummy units. Banks are given by name, unit count, top-plate net and bottom-plate net, so one call draws the stage's four banks, with the top plates of each side on one net. Every unit is a square MIM plate (capm) on a metal 3 bottom plate 0.2 um larger each way, with its top plate contacted to metal 4 by one contact 0.6 um inside the plate's edges. Dummy units are drawn the same way, and both of their plates are tied to the dummy net through a via3 in their tab, so no plate floats.
 
-Below every row runs a channel with one metal 1 track per bottom net (the dummy net's track last). Every unit has a metal 3 tab that crosses the whole channel and drops to its own track through via2 and via1. All tabs therefore have the same length and the same crossings, whichever track they reach. A metal 2 sheet on the dummy net covers the channel, with one opening for the via stack of each unit, so the top plates do not see the bank tracks. Without it the extracted ratio of a two-unit bank of 5 um units was about 1 % off, because a full-length track adds the same fringe to a bank of two units as to a bank of sixteen. The bank tracks run in reverse order under every other row, because Magic gives the top plates about 0.07 fF more coupling to the bank whose track runs first in a channel, whatever the track's position. On a pair of four 2 um units that alone made 0.17 % of ratio error. Top plates reach metal 5 tracks, one per top net, laid over their row, so a top net never crosses a bottom track. Each unit's via4 stands beside its top-plate contact, across the plate's right edge, because Magic replaces a MiM contact that lies under a via4. Below a unit of about 3 um the contact would vanish under a via4 at the plate's centre. The tracks end on straps outside the array: metal 2 for the bottom nets on the left, metal 4 for the top nets on the right. The ports are labelled on the straps.
+Below every row runs a channel with one metal 1 track per bottom net (the dummy net's track last). Every unit has a metal 3 tab that crosses the whole channel and drops to its own track through via2 and via1. All tabs therefore have the same length and the same crossings, whichever track they reach. A metal 2 sheet on the dummy net covers the channel, with one opening for the via stack of each unit, so the top plates do not see the bank tracks. Without it the extracted ratio of a two-unit bank of 5 um units was about 1 % off, because a full-length track adds the same fringe to a bank of two units as to a bank of sixteen. The bank tracks run in reverse order under every other row, because Magic gives the top plates about 0.07 fF more coupling to the bank whose track runs first in a channel, whatever the track's position. On a pair of four 2 um units that alone made 0.17 % of ratio error. Top plates reach metal 5 tracks, one per top net, laid over their row, so a top net never crosses a bottom track. Each unit's via4 stands beside its top-plate contact, across the plate's right edge, because Magic replaces a MiM contact that lies under a via4. With the via4 at the plate's centre, arrays of 2 um and 3 um units lost every bank unit's top contact in a scratch lvs of 2026-12-21, while 3.72 um units kept a ring of contact around the via. The tracks end on straps outside the array: metal 2 for the bottom nets on the left, metal 4 for the top nets on the right. The ports are labelled on the straps.
 
 Placement
 ~~~~~~~~~
