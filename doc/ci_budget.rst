@@ -302,6 +302,54 @@ The comparator's two testbenches cost about 30 core-minutes of the mdac step. On
 
 The pipeline's tests add 14 s of processor time. The landing adds no testbench, row or configuration to ``signoff``, and ``make characterise`` (about 4 s of processor time) is not part of CI. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME while other work ran on the same machine, and its mdac step took 8 % less processor time than the run of issue 12 on the same benches.
 
+.. list-table:: Landing of issues 23 and 24 (mended mirror and array, stage parts in the primitives sign-off), 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Budget (core-minutes)
+     - Wall, 8 cores (s)
+     - Processor (s)
+     - Core-minutes
+     - Projected wall, 2 cores (min)
+   * - Build all layouts and netlists (43 sizes, 24 stage parts, four stage schematics)
+     - 5
+     - 7.4
+     - 7.3
+     - 0.12
+     - 0.12
+   * - Unit tests and own checks (ring checks, tcltest and pytest, 1291 cases, sizing)
+     - 8
+     - 295.4
+     - 305.5
+     - 5.09
+     - 5.1
+   * - signoff primitives (67 cells, 5 locked and 7 own rows at 5 corners, 1 fault)
+     - 15
+     - 58.7
+     - 326.9
+     - 5.45
+     - 2.7
+   * - signoff mdac (as for issue 12)
+     - 37
+     - 507.1
+     - 3659.6
+     - 60.99
+     - 30.5
+   * - Comparator offset check
+     -
+     - 0.1
+     - 0.1
+     - 0.00
+     - 0.00
+   * - Whole ``.ci/run``, install included
+     - 100
+     - 873.6
+     - 4304.3
+     - 71.74
+     - 38.4
+
+The 26 cells that joined the primitives sign-off (the two edge sizes and the 24 stage parts) add about 110 s of processor time to it, mostly drc and extraction. The mdac step runs the same testbenches as for issue 13, and its processor time moves with the machine's load, from 2735.8 s on the quieter machine of issue 13 to 3659.6 s here, where nothing else of ours ran. The whole run was timed with ``/usr/bin/time`` on a clean clone with an empty HOME, on the last commit of the code (ab76f56).
+
 Parallel fingers in the simulated netlists
 ------------------------------------------
 
@@ -335,4 +383,4 @@ The stage schematic with its next-stage load holds 3,171 transistors, and every 
      - ff_hot to ss_hot
      - 134 to 1018
 
-Five corners of the five stage testbenches and the two faults on the short residue come to roughly 200 to 300 core-minutes, against the 66 core-minutes that the 120 of two cores for 60 minutes leave beside the present 54. The stage's testbenches and faults are therefore kept in signoff/stage.toml, which includes signoff/mdac.toml and is run by ``signoff sim`` and outside CI, and the stage rows stay on signoff/pending. They return to CI when a stage run costs a fraction of this, for which the merged fingers of the previous section and operating points that start near their solution are the first steps.
+Five corners of the five stage testbenches and the two faults on the short residue come to roughly 200 to 300 core-minutes, against the 48 to 66 core-minutes that the 120 of two cores for 60 minutes leave beside the present 54 to 72. The stage's testbenches and faults are therefore kept in signoff/stage.toml, which includes signoff/mdac.toml and is run by ``signoff sim`` and outside CI, and the stage rows stay on signoff/pending. They return to CI when a stage run costs a fraction of this, for which the merged fingers of the previous section and operating points that start near their solution are the first steps.
