@@ -1,6 +1,7 @@
 package require tcltest
 package require kiesel
 namespace import -force ::tcltest::*
+source [file join $::env(KIESEL_ROOT) checks ring_nets.tcl]
 
 namespace eval array_test {
     variable folder [file join [temporaryDirectory] capacitor_array]
@@ -253,22 +254,9 @@ test array-small-plates "top and bottom plate of every unit" -body {
 proc array_test::extracted_plates {name} {
     variable folder
     set scratch [file join $folder extract]
-    file mkdir $scratch
+    ring_nets::extract_cell $name [file join $folder gds $name.gds] $scratch
     set netlist [file join $scratch $name.spice]
-    file delete -force $netlist [file join $scratch $name.ext]
-    load array_test_scratch -silent
-    catch {cellname delete $name}
-    gds read [file join $folder gds $name.gds]
-    if {[cellname list exists $name] ne $name} {
-        error "[file join $folder gds $name.gds] holds no cell $name"
-    }
-    load $name -silent
-    extract path $scratch
-    try {
-        extract all
-    } finally {
-        extract path none
-    }
+    file delete -force $netlist
     ext2spice lvs
     ext2spice -p $scratch -o $netlist
     set channel [open $netlist]
